@@ -1,0 +1,155 @@
+# Shared procedures of the Tcl command testbenches, run by signoff in $SIGNOFF_DIR.
+package require Tcl 8.6
+
+namespace eval ::jaslna::bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable f_trim 6.85e9
+}
+
+source [file join $::jaslna::bench::root trim jaslna_trim.tcl]
+package require jaslna_trim 1.0
+
+proc ::jaslna::bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc ::jaslna::bench::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ::jaslna::bench::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# NETLIST
+# signoff supplies the leaf cells in $SIGNOFF_NETLIST, so the top level is read with the
+# includes of those leaves left out and every other include given its whole path.
+proc ::jaslna::bench::netlist {} {
+    variable root
+    set cells [read_file [env SIGNOFF_NETLIST]]
+    set defined [lmap {- name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} [string tolower $cells]] {set name}]
+    set lines [list ".include \"[env SIGNOFF_HEADER]\"" ".include \"[env SIGNOFF_NETLIST]\""]
+    set folder [file join $root spice]
+    foreach line [split [read_file [file join $folder jaslna.spice]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set path [file join $folder $name]
+            set text [string tolower [read_file $path]]
+            set leaf 0
+            foreach {- subckt} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
+                if {$subckt in $defined} {set leaf 1}
+            }
+            if {!$leaf} {lappend lines ".include \"$path\""}
+        } else {
+            lappend lines $line
+        }
+    }
+    lappend lines ".include \"[file join $root bench sources.spice]\""
+    return [join $lines \n]
+}
+
+# NGSPICE RUN
+# A run fails on any error line, a non-zero exit or a missing figure, never on a figure's value.
+proc ::jaslna::bench::simulate {name title body} {
+    set folder [env SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
+    write_file $deck "$title\n[netlist]\n$body\n.end\n"
+
+    # stderr goes to a file of its own, so that no message lands inside a printed number
+    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
+        if {![file exists $log] || [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "ngspice did not run for $name: $message"
+        }
+        error "ngspice exited with [lindex $::errorCode 2] in $name (see $log)"
+    }
+    set text [read_file $log]
+    foreach line [split "$text\n[read_file $messages]" \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!|no such vector} $line]} {
+            error "ngspice failed in $name: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}
+
+proc ::jaslna::bench::figures {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key value]} {
+            dict set found [string tolower $key] $value
+        }
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "figure $name is missing from the ngspice log"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [catch {expr {double($value)}} number] || !(abs($number) < Inf)} {
+            error "figure $name is '$value', not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# STIMULUS
+proc ::jaslna::bench::rf_drive {} {
+    return [join {
+        "vpd pd 0 0"
+        "vsrc src 0 dc 0 ac 1"
+        "rsrc src rfin 50"
+        "rload rfout 0 50"
+        "cload rfout 0 150f"
+        "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna"
+    } \n]
+}
+
+# TRIM SWEEP
+# All 16 codes run in one ngspice session with alterparam, so a mismatch sample keeps its draw.
+proc ::jaslna::bench::trim_table {} {
+    variable f_trim
+    set body [rf_drive]
+    append body "\n.param code=8\n.control\nset num_threads=1\n"
+    for {set code 0} {$code < 16} {incr code} {
+        append body "alterparam code=$code\nreset\nac lin 1 $f_trim $f_trim\n"
+        append body "let s21_db_$code = db(2*v(rfout)/v(src))\nprint s21_db_$code\n"
+    }
+    append body ".endc"
+    set text [simulate trim_sweep "jaslna S21 at 6.85 GHz over the trim codes" $body]
+    set names {}
+    for {set code 0} {$code < 16} {incr code} {lappend names s21_db_$code}
+    set values [figures $text $names]
+    set table [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set table $code [dict get $values s21_db_$code]
+    }
+    return $table
+}
+
+proc ::jaslna::bench::lookup {table code} {
+    return [dict get $table $code]
+}
+
+# Runs the production procedure on the simulated part and returns its result dict.
+proc ::jaslna::bench::trim {} {
+    set part [env SIGNOFF_CORNER]
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        append part _seed$::env(SIGNOFF_SEED)
+    }
+    set table [trim_table]
+    set record [file join [env SIGNOFF_DIR] trim_record.txt]
+    return [::jaslna::trim::run $part [list ::jaslna::bench::lookup $table] -record $record]
+}
+
+proc ::jaslna::bench::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

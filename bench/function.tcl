@@ -1,0 +1,38 @@
+# Function testbench: trim, then the whole macro from sleep with a 6.85 GHz tone after wake-up.
+source [file join [file dirname [info script]] benchlib.tcl]
+
+set code [dict get [::jaslna::bench::trim] code]
+
+# TRANSIENT
+# pd falls at 20 ns and rises again at 552 ns; the tone runs from 500 ns. The gain is taken over
+# 530 to 550 ns, exactly 137 periods, by correlating with sine and cosine at 6.85 GHz.
+set body [join [list \
+    "vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 552n 0 552.1n {vdd})" \
+    "rpd pdsrc pd 1k" \
+    "vsrc src 0 dc 0 sin(0 10m 6.85g 500n)" \
+    "rsrc src rfin 50" \
+    "rload rfout 0 50" \
+    "cload rfout 0 150f" \
+    "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+    ".param code=$code" \
+    ".control" \
+    "set num_threads=1" \
+    "save src rfout" \
+    "tran 40p 570n" \
+    "let omega = 2 * pi * 6.85e9" \
+    "let out_i = v(rfout) * sin(omega * time)" \
+    "let out_q = v(rfout) * cos(omega * time)" \
+    "let src_i = v(src) * sin(omega * time)" \
+    "let src_q = v(src) * cos(omega * time)" \
+    "meas tran out_i_int integ out_i from=530n to=550n" \
+    "meas tran out_q_int integ out_q from=530n to=550n" \
+    "meas tran src_i_int integ src_i from=530n to=550n" \
+    "meas tran src_q_int integ src_q from=530n to=550n" \
+    "let out_amp = sqrt(out_i_int^2 + out_q_int^2)" \
+    "let src_amp = sqrt(src_i_int^2 + src_q_int^2)" \
+    "let gain_db = db(2 * out_amp / src_amp)" \
+    "print gain_db" \
+    ".endc"] \n]
+set text [::jaslna::bench::simulate function "jaslna from sleep with a 6.85 GHz tone at code $code" $body]
+::jaslna::bench::report gain_db [dict get [::jaslna::bench::figures $text gain_db] gain_db]
+::jaslna::bench::report code $code

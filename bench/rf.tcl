@@ -1,0 +1,67 @@
+# RF testbench: trim, then S-parameters 0.5 to 20 GHz and noise 3.1 to 10.6 GHz at the picked code.
+source [file join [file dirname [info script]] benchlib.tcl]
+
+set folder [::jaslna::bench::env SIGNOFF_DIR]
+set temp [::jaslna::bench::env SIGNOFF_TEMP]
+set code [dict get [::jaslna::bench::trim] code]
+set touchstone [file join $folder jaslna.s2p]
+set noise [file join $folder inoise.txt]
+set resistor [file join $folder rppd_noise.txt]
+
+# S-PARAMETERS
+set body [join [list \
+    "vpd pd 0 0" \
+    "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
+    "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+    "cload rfout 0 150f" \
+    "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+    ".param code=$code" \
+    ".control" \
+    "set num_threads=1" \
+    "sp lin 196 0.5g 20g" \
+    "let Rbase = 50" \
+    "wrs2p $touchstone" \
+    ".endc"] \n]
+::jaslna::bench::simulate sparam "jaslna S-parameters at code $code" $body
+
+# NOISE
+# A real 50 ohm source resistor, since port sources are noiseless; the load is a noiseless 50 ohm,
+# as in a noise-figure meter. A lone rppd beside the amplifier checks that the kit's resistor is noisy.
+set body [join [list \
+    "vpd pd 0 0" \
+    "vsrc src 0 dc 0 ac 1" \
+    "rsrc src rfin 50" \
+    "rload rfout 0 50 noisy=0" \
+    "cload rfout 0 150f" \
+    "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+    "ichk 0 rchk dc 0 ac 1" \
+    "xrchk rchk 0 0 rppd w=0.5u l=3.58u b=0" \
+    ".param code=$code" \
+    ".control" \
+    "set num_threads=1" \
+    "noise v(rfout) vsrc lin 76 3.1g 10.6g" \
+    "setplot noise1" \
+    "wrdata $noise inoise_spectrum" \
+    "noise v(rchk) ichk lin 3 1g 10g" \
+    "setplot noise3" \
+    "wrdata $resistor onoise_spectrum" \
+    "ac lin 1 1g 1g" \
+    "let rppd_ohm = mag(v(rchk))" \
+    "print rppd_ohm" \
+    ".endc"] \n]
+set text [::jaslna::bench::simulate noise "jaslna noise at code $code" $body]
+set rppd_ohm [dict get [::jaslna::bench::figures $text rppd_ohm] rppd_ohm]
+
+# FIGURES
+set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+cd $::jaslna::bench::root
+puts [exec $python -m measure.rf --s2p $touchstone --noise $noise --rs 50 --temp $temp]
+# The NF is worthless if the kit's resistors are silent, so a lone rppd must give 4kTR within 5%.
+set check [exec $python -m measure.rf --resistor-noise $resistor --rs $rppd_ohm --temp $temp]
+if {![regexp {resistor_noise_ratio = (\S+)} $check -> ratio] || abs($ratio - 1.0) > 0.05} {
+    puts stderr "rppd noise check failed: $check"
+    exit 1
+}
+puts $check
+::jaslna::bench::report code $code
+::jaslna::bench::report rppd_ohm $rppd_ohm

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and reported each fault with its failing case. This table keeps the result and names the test or run that now covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A beta helper stacks Qb's collector at two Vbe (1.57 V at typical, 1.73 V at slow_cold), so the PMOS mirror falls into triode and S21 drops to about 3.5 dB.
+     - high
+     - No beta helper. Qb is diode-connected with 36 kohm (18 Rb) in its base lead, so its base-current drop matches Q1's through Rb.
+     - wake (vce_max over every HBT, Qb, Qd2 and Qd3 included), rf and function at slow_cold
+   * - 2
+     - Gains sized with gm = Ic/Vt. With high injection and re, Av is about 3 and Rin about 70 ohm, and S21 is 8.4 to 8.8 dB at slow_hot, code 15.
+     - high
+     - Sized with gm_eff. RL is 32 ohm, Rf 300 ohm, Q1 18 emitters, Q3 16 emitters.
+     - rf (s21_band) and function at slow_hot
+   * - 3
+     - The input budget took 150 to 200 fF at Q1's base. With the real 207 fF at slow_hot and the Rin of finding 2, S11 is -7.7 dB at 10.6 GHz.
+     - high
+     - Rin near 50 ohm from finding 2 and Q1 kept at 18 emitters. Lin is a fixed part. Simulation put its best value at 0.4 nH with Lp at 0.25 nH, because the shunt-peaking load raises Rin at the top of the band.
+     - rf (s11_band) at every corner; the extracted core is pending (drawn_core)
+   * - 4
+     - All clamps and the header switched together. A weak discharge left vcc_rf charged for microseconds, Q2 could see 1.77 V at fast_hot, and Q3's base stayed near 1.8 V in sleep.
+     - high
+     - Sequenced entry. pd turns the header off within 2 ns, the amplifier's own current empties vcc_rf, and a 30 ns delayed copy of pd clamps Q1's base, opens the iref path, turns the DAC off and starts the weak discharge. vb2, vb3 and Qb are clamped once vcc_rf is below 0.9 V.
+     - wake: vce_max over the whole transient and sleep_base from 1 us after pd rises, every corner, and the printed 200 ns sleep pulse
+   * - 5
+     - With pd low and no iref, the header is on and every bias line floats, so Q2 and Q3 see about vcc with floating bases.
+     - high
+     - The header gate is pulled down only by a copy of iref, and a long-channel keeper holds it off otherwise. Without iref there is no rail. The datasheet must state that iref flows whenever pd is low.
+     - wake: printed case with the iref pin open and pd low (noiref_vce_max_v, noiref_supply_ua)
+   * - 6
+     - The bench's iref mirror sat on the macro's vcc, so its sleep draw was read as the macro's. A PMOS gate line clamped to vss in sleep would draw milliamperes.
+     - high
+     - The bench reference has its own supply and the vcc pin current is measured alone. The iref pin current in sleep is printed. PMOS gate lines go to vcc in sleep.
+     - wake (sleep_current at fast_hot, iref_sleep_ua printed)
+   * - 7
+     - S21 goes as I^0.4, so the planned DAC moved S21 by 0.1 dB a code and left slow_hot 0.5 to 0.9 dB low after trim.
+     - medium
+     - I = Inom (16 + 2 code) / 32 with 6.25 uA units, 0.5 to 1.44 times Inom. The trim procedure rejects a part whose best code misses by more than 1 dB.
+     - trim at every corner and over 16 mismatch seeds, and the tcltest case of a part that can't be trimmed
+   * - 8
+     - The Vce budget named no real device. The highest Vce in operation is Q2's, 1.24 to 1.27 V at fast_hot.
+     - medium
+     - The budget is on Q2 at code 0, and every HBT is probed.
+     - wake (vce_max at codes 0, 8 and 15)
+   * - 9
+     - A 0.5 uA sleep budget is below the leakage of a 4500 to 8000 um header at ff and 85 C.
+     - medium
+     - Budget 2.5 uA. The header is 6000 um at 0.45 um.
+     - wake (sleep_current at fast_hot)
+   * - 10
+     - A function transient with the tone throughout takes 2 to 7 minutes a corner, and faults rerunning it would break the 30 minute aim.
+     - medium
+     - The tone runs in the last 50 ns only, and the transient uses a 40 ps step outside the tone, where ngspice's error control sets the step.
+     - CI wall time, printed by .ci/run; planted faults are still pending
+   * - 11
+     - ngspice port sources are noiseless, so .noise driven from a port gives a negative F-1.
+     - low
+     - The noise run uses a real 50 ohm resistor and a noiseless 50 ohm load. A lone rppd beside it is checked against 4kTR.
+     - rf (nf_band, resistor_noise_ratio printed); the measurement code rejects a negative F-1
+   * - 12
+     - Qb dissipates about 0.3 mW in one emitter against 0.2 mW an emitter in Q1, so Q1 runs low by an amount that moves with corner.
+     - low
+     - Accepted. It is static and lies inside the trim range.
+     - trim at every corner

@@ -1,0 +1,30 @@
+* jaslna top level: leaf blocks, lumped inductors and estimated wire loads
+.include jaslna_inductor.spice
+.include jaslna_gain.spice
+.include jaslna_load.spice
+.include jaslna_bias.spice
+.include jaslna_buffer.spice
+.include jaslna_supply.spice
+
+.subckt jaslna rfin rfout vcc vss iref pd trim3 trim2 trim1 trim0
+* INDUCTORS
+xlin rfin gin jaslna_inductor l=0.4n q=10 f0=6.85g
+xlp tap vcc_rf jaslna_inductor l=0.25n q=10 f0=6.85g
+
+* BLOCKS
+xgain gin col vss vbias vb2 clamp_q1 clamp_cascode jaslna_gain
+xload col tap vss jaslna_load
+xbuf col rfout vcc_rf vss vb3 jaslna_buffer
+xbias vcc vss vcc_rf iref pd trim3 trim2 trim1 trim0 vbias vb2 vb3 clamp_q1 clamp_base clamp_cascode wake nref jaslna_bias
+xsupply vcc vss vcc_rf wake nref clamp_base jaslna_supply
+
+* WIRE LOADS
+* Estimates for the routes between blocks, 0.2 fF/um on Metal3 to Metal5.
+cw_gin gin vss 30f                              ; pad side of Lin to Cin, 150 um
+cw_col col vss 20f                              ; collector to load, follower and Rf, 100 um
+cw_tap tap vss 10f                              ; load to Lp, 50 um
+cw_rfout rfout vss 20f                          ; Cout to pin, 100 um
+cw_vbias vbias vss 40f                          ; bias block to Rb, 200 um
+cw_vb2 vb2 vss 40f                              ; bias block to cascode base, 200 um
+cw_vb3 vb3 vss 40f                              ; bias block to sink, 200 um
+.ends jaslna

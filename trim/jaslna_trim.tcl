@@ -1,0 +1,183 @@
+package require Tcl 8.6
+package provide jaslna_trim 1.0
+
+namespace eval ::jaslna::trim {
+    variable target_db 11.66      ;# S21 at 6.85 GHz, typical corner, code 8
+    variable nominal_code 8
+    variable limit_db 1.0
+
+    # Readings are decimal, so two codes that are equally far from the
+    # target in decimal can differ by a few ulp in binary. Differences
+    # below this are treated as ties, and a part exactly limit_db off is
+    # still trimmed.
+    variable tolerance_db 1e-9
+
+    variable code_count 16
+
+    namespace export pick run
+}
+
+# NUMBER CHECKS
+
+proc ::jaslna::trim::Finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) < Inf}]
+}
+
+proc ::jaslna::trim::Plain {value} {
+    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+proc ::jaslna::trim::Fail {kind message} {
+    return -code error -level 2 -errorcode [list JASLNA TRIM $kind] $message
+}
+
+# Returns the problem with one reading, or an empty string if it is usable.
+proc ::jaslna::trim::Problem {value} {
+    if {$value eq ""} {
+        return "measurement returned an empty result"
+    }
+    if {![string is double -strict $value]} {
+        return "measurement returned '$value', not a number in dB"
+    }
+    if {![Finite $value]} {
+        return "measurement returned '$value', not a finite number in dB"
+    }
+    if {![Plain $value]} {
+        return "measurement returned '$value', not a plain decimal number in dB"
+    }
+    return ""
+}
+
+# CODE SELECTION
+
+proc ::jaslna::trim::Nearest {table target prefix} {
+    variable nominal_code
+    variable tolerance_db
+    variable code_count
+
+    foreach code [dict keys $table] {
+        if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code >= $code_count} {
+            Fail TABLE "${prefix}table holds '$code', which is not a trim code"
+        }
+    }
+    for {set code 0} {$code < $code_count} {incr code} {
+        if {![dict exists $table $code]} {
+            Fail TABLE "${prefix}code $code: missing from the table"
+        }
+        set problem [Problem [dict get $table $code]]
+        if {$problem ne ""} {
+            Fail MEASURE "${prefix}code $code: $problem"
+        }
+    }
+
+    # Visit codes nearest nominal first, lower code first on equal
+    # distance, and move on only for a clearly smaller miss.
+    set order {}
+    for {set code 0} {$code < $code_count} {incr code} {
+        lappend order [list [expr {abs($code - $nominal_code)}] $code]
+    }
+    set best ""
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $order]] {
+        set code [lindex $entry 1]
+        set miss [expr {abs([dict get $table $code] - $target)}]
+        if {$best eq "" || $miss < $best_miss - $tolerance_db} {
+            set best $code
+            set best_miss $miss
+        }
+    }
+    return $best
+}
+
+proc ::jaslna::trim::pick {table} {
+    variable target_db
+    return [Nearest $table $target_db ""]
+}
+
+# PRODUCTION RUN
+
+proc ::jaslna::trim::run {part measure args} {
+    variable target_db
+    variable nominal_code
+    variable limit_db
+    variable tolerance_db
+    variable code_count
+
+    # The record is whitespace separated, so the part name must be one word.
+    if {$part eq "" || [regexp {\s} $part]} {
+        Fail USAGE "part '$part': name must be one word without whitespace"
+    }
+
+    # Options
+    set target $target_db
+    set record ""
+    if {[llength $args] % 2} {
+        Fail USAGE "part $part: option '[lindex $args end]' has no value"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -record {
+                set record $value
+            }
+            -target {
+                if {![Finite $value]} {
+                    Fail USAGE "part $part: target '$value' is not a finite number in dB"
+                }
+                set target $value
+            }
+            default {
+                Fail USAGE "part $part: unknown option '$option', expected -record or -target"
+            }
+        }
+    }
+
+    # Measure every code
+    set table [dict create]
+    for {set code 0} {$code < $code_count} {incr code} {
+        if {[catch {uplevel #0 [linsert $measure end $code]} value]} {
+            Fail MEASURE "part $part code $code: measurement failed: $value"
+        }
+        set problem [Problem $value]
+        if {$problem ne ""} {
+            Fail MEASURE "part $part code $code: $problem"
+        }
+        dict set table $code $value
+    }
+
+    # Select and judge
+    set best [Nearest $table $target "part $part "]
+    set s21 [expr {double([dict get $table $best])}]
+    set nominal_s21 [expr {double([dict get $table $nominal_code])}]
+    set offset [expr {$s21 - $target}]
+    if {abs($offset) > $limit_db + $tolerance_db} {
+        set status rejected
+    } else {
+        set status trimmed
+    }
+    set result [dict create \
+        part $part \
+        code $best \
+        s21_db $s21 \
+        nominal_s21_db $nominal_s21 \
+        error_db $offset \
+        nominal_error_db [expr {$nominal_s21 - $target}] \
+        status $status]
+
+    # Record
+    if {$record ne ""} {
+        set line [format "%s %d %.3f %.3f %s" $part $best $s21 $nominal_s21 $status]
+        set channel [open $record a]
+        try {
+            puts $channel $line
+        } finally {
+            close $channel
+        }
+    }
+
+    return $result
+}

@@ -104,7 +104,8 @@ proc ::jaslna::bench::figures {text names} {
 # STIMULUS
 proc ::jaslna::bench::rf_drive {} {
     return [join {
-        "vpd pd 0 0"
+        "vpd pdsrc 0 0"
+        "rpd pdsrc pd 1k"
         "vsrc src 0 dc 0 ac 1"
         "rsrc src rfin 50"
         "rload rfout 0 50"

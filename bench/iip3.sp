@@ -7,7 +7,8 @@ jaslna input IP3, two tones at 6.85 and 6.90 GHz
 .param pin_dbm=-30 tone='sqrt(8*50*1e-3*10**(pin_dbm/10))'
 
 * SOURCES
-vpd pd 0 0
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
 vtone1 src mid dc 0 sin(0 {tone} 6.85g 0)
 vtone2 mid 0 dc 0 sin(0 {tone} 6.90g 0)
 rsrc src rfin 50

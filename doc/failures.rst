@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic at the corner named.
+Each note gives what failed, the cause and the fix. Figures are from the schematic, in `signoff sim` runs of the wake and rf benches at the corner named, made before and after each fix.
 
 Rail left charged in sleep
 --------------------------

@@ -133,7 +133,7 @@ xmpdu pdac on_late vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u 
 * QB
 * Qb matches one emitter of Q1; N Rb in its base lead cancels the base-current drop through Rb.
 xqb vbias bb vss vss npn13G2 Nx=1
-xrnb vbias bb vss rppd w=0.5u l=69u b=0         ; 36 kohm, 18 Rb
+xrnb vbias bb vss rppd w=0.5u l=71.3u b=0       ; 36 kohm, 18 Rb
 xcb vbias vss cap_cmim w=37u l=37u              ; 2 pF against mirror noise
 xmcb vbias clamp_cascode vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

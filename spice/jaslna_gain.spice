@@ -1,7 +1,7 @@
 .subckt jaslna_gain in col vss vbias vb2 clamp_q1 clamp_cascode
 * INPUT
 xcin in base cap_cmim w=52u l=52u                 ; 4 pF, 5.8 ohm at 6.85 GHz
-xrb vbias base vss rppd w=0.5u l=3.58u b=0        ; 2 kohm, adds 0.1 dB of noise
+xrb vbias base vss rppd w=0.5u l=3.7u b=0         ; 2 kohm, adds 0.1 dB of noise
 
 * GAIN
 xq1a q1c base vss vss npn13G2 Nx=9                ; Q1 is 18 emitters, 0.4 mA an emitter

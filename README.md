@@ -27,24 +27,24 @@ From `signoff run signoff/jaslna.toml` (signoff 1.6c) on 24 December 2026, at th
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
 | Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 11.65 dB | typical |
-| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 10.94 dB | slow_hot |
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.69 dB | slow_hot |
+| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 10.95 dB | slow_hot |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.70 dB | slow_hot |
 | S11, greatest in band | at most -8 dB | -9.78 dB | slow_hot |
-| NF, greatest in band | at most 5 dB | 3.77 dB | slow_hot |
+| NF, greatest in band | at most 5 dB | 3.76 dB | slow_hot |
 | Gain flatness (printed) | | 0.65 dB | fast_hot |
 | Rollett K, least from 0.5 to 20 GHz | above 1 | 8.1 | slow_hot |
 | \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.66 | fast_hot |
-| S21 at 6.85 GHz after trim, less typical | within 1 dB | -0.71 dB | slow_hot |
-| The same over 16 mismatch samples | within 1 dB | 0.10 dB | typical |
-| S21 at code 8 before trim, less typical (printed) | | -1.67 dB | slow_hot |
-| Settling to 2% after enable | at most 500 ns | 277 ns | slow_cold |
+| S21 at 6.85 GHz after trim, less typical | within 1 dB | -0.72 dB | slow_hot |
+| The same over 16 mismatch samples | within 1 dB | -0.10 dB | typical |
+| S21 at code 8 before trim, less typical (printed) | | -1.68 dB | slow_hot |
+| Settling to 2% after enable | at most 500 ns | 280 ns | slow_cold |
 | Sleep supply current | at most 5 uA | 0.074 uA | fast_hot |
 | Power, enable on | at most 24 mW | 19.2 mW | typical |
 | Highest Vce of any HBT | at most 1.5 V | 1.17 V | slow_cold |
 | Highest HBT base voltage in sleep | at most 0.1 V | 0.030 V | slow_hot |
 | IIP3, two tones (printed) | | -8.7 dBm | typical |
 | Stretch: S11 at most -10 dB | | -9.78 dB, missed | slow_hot |
-| Stretch: NF at most 4 dB | | 3.77 dB, met | slow_hot |
+| Stretch: NF at most 4 dB | | 3.76 dB, met | slow_hot |
 
 The model agreement and the two own layout rules are not measured yet. They stand in signoff/pending with everything else not yet built.
 

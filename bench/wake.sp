@@ -17,6 +17,7 @@ xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna
 
 .control
 set num_threads=1
+
 * CODES 0, 8 AND 15
 foreach c 0 8 15
   alterparam code=$c

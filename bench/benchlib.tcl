@@ -102,16 +102,20 @@ proc ::jaslna::bench::figures {text names} {
 }
 
 # STIMULUS
-proc ::jaslna::bench::rf_drive {} {
-    return [join {
-        "vpd pdsrc 0 0"
-        "rpd pdsrc pd 1k"
-        "vsrc src 0 dc 0 ac 1"
-        "rsrc src rfin 50"
-        "rload rfout 0 50"
-        "cload rfout 0 150f"
-        "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna"
-    } \n]
+# pd held low (awake) through the benches' 1 kohm.
+proc ::jaslna::bench::pd_low {} {
+    return "vpd pdsrc 0 0\nrpd pdsrc pd 1k"
+}
+
+# 50 ohm source and 50 ohm with 150 fF load; load_options go on the load resistor (noisy=0 for noise).
+proc ::jaslna::bench::rf_drive {{load_options ""}} {
+    return [join [list \
+        [pd_low] \
+        "vsrc src 0 dc 0 ac 1" \
+        "rsrc src rfin 50" \
+        [string trimright "rload rfout 0 50 $load_options"] \
+        "cload rfout 0 150f" \
+        "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna"] \n]
 }
 
 # TRIM SWEEP

@@ -10,8 +10,7 @@ set resistor [file join $folder rppd_noise.txt]
 
 # S-PARAMETERS
 set body [join [list \
-    "vpd pdsrc 0 0" \
-    "rpd pdsrc pd 1k" \
+    [::jaslna::bench::pd_low] \
     "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
     "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
     "cload rfout 0 150f" \
@@ -29,13 +28,7 @@ set body [join [list \
 # A real 50 ohm source resistor, since port sources are noiseless; the load is a noiseless 50 ohm,
 # as in a noise-figure meter. A lone rppd beside the amplifier checks that the kit's resistor is noisy.
 set body [join [list \
-    "vpd pdsrc 0 0" \
-    "rpd pdsrc pd 1k" \
-    "vsrc src 0 dc 0 ac 1" \
-    "rsrc src rfin 50" \
-    "rload rfout 0 50 noisy=0" \
-    "cload rfout 0 150f" \
-    "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+    [::jaslna::bench::rf_drive noisy=0] \
     "ichk 0 rchk dc 0 ac 1" \
     "xrchk rchk 0 0 rppd w=0.5u l=3.7u b=0" \
     ".param code=$code" \

@@ -123,7 +123,7 @@ proc ::jaslna::bench::rf_drive {{load_options ""}} {
 proc ::jaslna::bench::trim_table {} {
     variable f_trim
     set body [rf_drive]
-    append body "\n.param code=8\n.control\nset num_threads=1\n"
+    append body "\n.param code=5\n.control\nset num_threads=1\n"
     for {set code 0} {$code < 16} {incr code} {
         append body "alterparam code=$code\nreset\nac lin 1 $f_trim $f_trim\n"
         append body "let s21_db_$code = db(2*v(rfout)/v(src))\nprint s21_db_$code\n"

@@ -1,8 +1,8 @@
 jaslna input IP3, two tones at 6.85 and 6.90 GHz
 .include ../spice/jaslna.spice
 .include sources.spice
-* Code 8 is the code that the trim procedure picks at the typical corner.
-.param vdd=1.8 code=8
+* Code 5 is the code that the trim procedure picks at the typical corner.
+.param vdd=1.8 code=5
 * -30 dBm available from 50 ohm in each tone
 .param pin_dbm=-30 tone='sqrt(8*50*1e-3*10**(pin_dbm/10))'
 

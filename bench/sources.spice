@@ -1,4 +1,3 @@
-* Bench sources shared by every jaslna testbench: supply, reference current and trim pins.
 * SUPPLY
 vcc vcc 0 {vdd}
 

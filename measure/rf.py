@@ -106,10 +106,9 @@ def delta_mag(network):
 
 def rollett_k(network):
     s = network.s
-    feedback = np.abs(s[:, 0, 1] * s[:, 1, 0])
-    if np.any(feedback == 0):
+    if np.any(np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0):
         raise ValueError("Rollett K undefined where S12 S21 is zero")
-    return (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + delta_mag(network) ** 2) / (2 * feedback)
+    return np.asarray(network.stability, dtype=float)
 
 
 # NOISE

@@ -1,10 +1,12 @@
-* jaslna top level: leaf blocks, lumped inductors and estimated wire loads
 .include jaslna_inductor.spice
 .include jaslna_gain.spice
 .include jaslna_load.spice
+.include jaslna_dac.spice
 .include jaslna_bias.spice
+.include jaslna_sleep.spice
 .include jaslna_buffer.spice
 .include jaslna_supply.spice
+.include jaslna_decap.spice
 
 .subckt jaslna rfin rfout vcc vss iref pd trim3 trim2 trim1 trim0
 * INDUCTORS
@@ -15,8 +17,11 @@ xlp tap vcc_rf jaslna_inductor l=0.25n q=10 f0=6.85g
 xgain gin col vss vbias vb2 clamp_q1 clamp_cascode jaslna_gain
 xload col tap vss jaslna_load
 xbuf col rfout vcc_rf vss vb3 jaslna_buffer
-xbias vcc vss vcc_rf iref pd trim3 trim2 trim1 trim0 vbias vb2 vb3 clamp_q1 clamp_base clamp_cascode wake nref jaslna_bias
+xdac nref pdac pfix t3 t2 t1 t0 vss jaslna_dac
+xbias vcc vss pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias
+xsleep vcc vss vcc_rf iref pd trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake jaslna_sleep
 xsupply vcc vss vcc_rf wake nref clamp_base jaslna_supply
+xdecap vcc_rf vss jaslna_decap
 
 * WIRE LOADS
 * Estimates for the routes between blocks, 0.2 fF/um on Metal3 to Metal5.
@@ -27,4 +32,7 @@ cw_rfout rfout vss 20f                          ; Cout to pin, 100 um
 cw_vbias vbias vss 40f                          ; bias block to Rb, 200 um
 cw_vb2 vb2 vss 40f                              ; bias block to cascode base, 200 um
 cw_vb3 vb3 vss 40f                              ; bias block to sink, 200 um
+cw_pdac pdac vss 20f                            ; DAC to mirror, 100 um
+cw_pfix pfix vss 20f                            ; DAC to fixed branch, 100 um
+cw_nref nref vss 40f                            ; reference switch to DAC and soft start, 200 um
 .ends jaslna

@@ -4,10 +4,24 @@ xcin in base cap_cmim w=52u l=52u                 ; 4 pF, 5.8 ohm at 6.85 GHz
 xrb vbias base vss rppd w=0.5u l=3.7u b=0         ; 2 kohm, adds 0.1 dB of noise
 
 * GAIN
-xq1a q1c base vss vss npn13G2 Nx=9                ; Q1 is 18 emitters, 0.4 mA an emitter
-xq1b q1c base vss vss npn13G2 Nx=9
-xq2a col cbase q1c vss npn13G2 Nx=8
-xq2b col cbase q1c vss npn13G2 Nx=8
+* Nine instances of two emitters, each with its own area draw, so Q1 against Qb spreads 6% and not 12%.
+xq1a q1c base vss vss npn13G2 Nx=2                ; Q1 is 18 emitters, 0.4 mA an emitter
+xq1b q1c base vss vss npn13G2 Nx=2
+xq1c q1c base vss vss npn13G2 Nx=2
+xq1d q1c base vss vss npn13G2 Nx=2
+xq1e q1c base vss vss npn13G2 Nx=2
+xq1f q1c base vss vss npn13G2 Nx=2
+xq1g q1c base vss vss npn13G2 Nx=2
+xq1h q1c base vss vss npn13G2 Nx=2
+xq1i q1c base vss vss npn13G2 Nx=2
+xq2a col cbase q1c vss npn13G2 Nx=2               ; Q2 is 16 emitters, drawn above Q1
+xq2b col cbase q1c vss npn13G2 Nx=2
+xq2c col cbase q1c vss npn13G2 Nx=2
+xq2d col cbase q1c vss npn13G2 Nx=2
+xq2e col cbase q1c vss npn13G2 Nx=2
+xq2f col cbase q1c vss npn13G2 Nx=2
+xq2g col cbase q1c vss npn13G2 Nx=2
+xq2h col cbase q1c vss npn13G2 Nx=2
 
 * FEEDBACK
 xrf col fb vss rppd w=2u l=2.04u b=0              ; 300 ohm sets Rin near 50 ohm with gm_eff

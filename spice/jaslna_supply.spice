@@ -6,19 +6,11 @@ xmh vcc_rf gate vcc vcc sg13_hv_pmos w=6000u l=0.45u ng=300 ad=2040p as=2040p pd
 * SOFT START
 * The gate is discharged by a copy of iref, so the rail ramps over about 100 ns and never comes up without iref.
 xmss1 gate wake ssn vss sg13_hv_nmos w=10u l=0.45u ad=3.4p as=3.4p pd=20.7u ps=20.7u
-xmss2 ssn nref vss vss sg13_hv_nmos w=48u l=2u ad=16.3p as=16.3p pd=96.7u ps=96.7u   ; 16 units, 100 uA
+xmss2 ssn nref vss vss sg13_hv_nmos w=32u l=2u ad=10.9p as=10.9p pd=64.7u ps=64.7u   ; four DAC units, 100 uA
 xmoff gate wake vcc vcc sg13_hv_pmos w=100u l=0.45u ng=5 ad=34p as=34p pd=201u ps=201u   ; header off within 2 ns
 xmkeep gate vss vcc vcc sg13_hv_pmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; keeps the header off with no iref
 
 * RAIL DISCHARGE
 xmdis vcc_rf discharge vss vss sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* DECOUPLING
-xcd1 vcc_rf vss cap_cmim w=70u l=70u            ; 7 x 7.35 pF
-xcd2 vcc_rf vss cap_cmim w=70u l=70u
-xcd3 vcc_rf vss cap_cmim w=70u l=70u
-xcd4 vcc_rf vss cap_cmim w=70u l=70u
-xcd5 vcc_rf vss cap_cmim w=70u l=70u
-xcd6 vcc_rf vss cap_cmim w=70u l=70u
-xcd7 vcc_rf vss cap_cmim w=70u l=70u
 .ends jaslna_supply

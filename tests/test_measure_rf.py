@@ -37,7 +37,6 @@ def test_rollett_k_and_delta_real_imaginary():
     # 2 GHz: Delta = 0.21, K = -0.5759 / 1.2
     assert rf.rollett_k(network) == pytest.approx([3.04, -0.47991666666666666], abs=1e-6)
     assert rf.delta_mag(network) == pytest.approx([0.13416407864998739, 0.21], abs=1e-6)
-    assert rf.rollett_k(network) == pytest.approx(network.stability, abs=1e-12)
 
 
 def test_rollett_k_and_delta_magnitude_angle():

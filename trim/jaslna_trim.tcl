@@ -2,8 +2,8 @@ package require Tcl 8.6
 package provide jaslna_trim 1.0
 
 namespace eval ::jaslna::trim {
-    variable target_db 11.67      ;# S21 at 6.85 GHz, typical corner, code 8
-    variable nominal_code 8
+    variable target_db 11.51      ;# S21 at 6.85 GHz, typical corner, code 5
+    variable nominal_code 5
     variable limit_db 1.0
 
     # Readings are decimal, so two codes that are equally far from the

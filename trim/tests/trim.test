@@ -94,26 +94,26 @@ test pick-both-orders-low-target {a lower target moves the pick the other way} -
 test pick-tie-nominal {a tie goes to the code nearer nominal} -setup {
     set ::jaslna::trim::target_db 11.5
 } -body {
-    ::jaslna::trim::pick [flat 5 11.25 9 11.75]
+    ::jaslna::trim::pick [flat 2 11.25 6 11.75]
 } -cleanup {
     set ::jaslna::trim::target_db $keep_target
-} -result 9
+} -result 6
 
 test pick-tie-nominal-itself {a tie with the nominal code keeps it} -setup {
     set ::jaslna::trim::target_db 11.5
 } -body {
-    ::jaslna::trim::pick [flat 10 12.0 8 11.0]
+    ::jaslna::trim::pick [flat 7 12.0 5 11.0]
 } -cleanup {
     set ::jaslna::trim::target_db $keep_target
-} -result 8
+} -result 5
 
 test pick-tie-lower {a tie at equal distance from nominal goes to the lower code} -setup {
     set ::jaslna::trim::target_db 11.5
 } -body {
-    ::jaslna::trim::pick [flat 9 11.75 7 11.25]
+    ::jaslna::trim::pick [flat 6 11.75 4 11.25]
 } -cleanup {
     set ::jaslna::trim::target_db $keep_target
-} -result 7
+} -result 4
 
 # In binary, 9.81 is nearer 10.01 than 10.21 is, by about 1e-15 dB.
 test pick-tie-decimal {a tie in decimal readings still counts as a tie} -setup {
@@ -143,9 +143,9 @@ test run-known-table {result of a normal part} -body {
     list [lsort [dict keys $result]] \
         [dict get $result part] [dict get $result code] [dict get $result status] \
         [near [dict get $result s21_db] 12.03] \
-        [near [dict get $result nominal_s21_db] 11.66] \
+        [near [dict get $result nominal_s21_db] 10.43] \
         [near [dict get $result error_db] 0.13] \
-        [near [dict get $result nominal_error_db] -0.24]
+        [near [dict get $result nominal_error_db] -1.47]
 } -result {{code error_db nominal_error_db nominal_s21_db part s21_db status} P1 9 trimmed 1 1 1 1}
 
 test run-both-orders {rising and falling parts each pick their own code} -body {
@@ -155,8 +155,8 @@ test run-both-orders {rising and falling parts each pick their own code} -body {
 } -result {9 6}
 
 test run-tie {run breaks a tie toward nominal} -body {
-    dict get [::jaslna::trim::run P4 [list dict get [flat 4 11.5 12 11.5]] -target 11.5] code
-} -result 4
+    dict get [::jaslna::trim::run P4 [list dict get [flat 2 11.5 7 11.5]] -target 11.5] code
+} -result 7
 
 test run-rejected {a part more than 1 dB off at every code} -setup {
     set path [scratch]
@@ -166,7 +166,7 @@ test run-rejected {a part more than 1 dB off at every code} -setup {
         [near [dict get $result error_db] -1.1] [split [slurp $path] \n]
 } -cleanup {
     file delete $path
-} -result {rejected 15 1 {{P3 15 10.400 8.500 rejected} {}}}
+} -result {rejected 15 1 {{P3 15 10.400 7.600 rejected} {}}}
 
 test run-limit-high {exactly 1.0 dB high is trimmed} -body {
     dict get [::jaslna::trim::run P5 [list dict get [flat 12 12.5]] -target 11.5] status
@@ -246,7 +246,7 @@ test record-one-line {one part adds exactly one line} -setup {
     split [slurp $path] \n
 } -cleanup {
     file delete $path
-} -result {{P1 9 12.030 11.660 trimmed} {}}
+} -result {{P1 9 12.030 10.430 trimmed} {}}
 
 test record-appends {a second part is appended below the first} -setup {
     set path [scratch]
@@ -256,7 +256,7 @@ test record-appends {a second part is appended below the first} -setup {
     split [slurp $path] \n
 } -cleanup {
     file delete $path
-} -result {{P1 9 12.030 11.660 trimmed} {P2 6 12.030 11.270 trimmed} {}}
+} -result {{P1 9 12.030 10.430 trimmed} {P2 6 12.030 12.380 trimmed} {}}
 
 test option-unknown {an unknown option is refused} -body {
     ::jaslna::trim::run P1 [list dict get $rising] -limit 2

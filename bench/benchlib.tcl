@@ -1,4 +1,3 @@
-# Shared procedures of the Tcl command testbenches, run by signoff in $SIGNOFF_DIR.
 package require Tcl 8.6
 
 namespace eval ::jaslna::bench {

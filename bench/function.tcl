@@ -1,4 +1,3 @@
-# Function testbench: trim, then the whole macro from sleep with a 6.85 GHz tone after wake-up.
 source [file join [file dirname [info script]] benchlib.tcl]
 
 set code [dict get [::jaslna::bench::trim] code]

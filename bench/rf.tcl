@@ -1,4 +1,3 @@
-# RF testbench: trim, then S-parameters 0.5 to 20 GHz and noise 3.1 to 10.6 GHz at the picked code.
 source [file join [file dirname [info script]] benchlib.tcl]
 
 set folder [::jaslna::bench::env SIGNOFF_DIR]

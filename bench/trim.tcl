@@ -1,4 +1,3 @@
-# Trim testbench: the production procedure alone, with ngspice as the tester.
 source [file join [file dirname [info script]] benchlib.tcl]
 
 set result [::jaslna::bench::trim]

@@ -98,11 +98,13 @@ foreach case 0 1 2 3 4
     let iq1_error = abs(iq1 / iq1_settled - 1)
     meas tran t_settled when iq1_error=0.02 fall=last
     let settle_ns = (t_settled - 100n) * 1e9
+    meas tran iq1_peak max iq1 from=100n to=1500n
+    let overshoot_pct = (iq1_peak / iq1_settled - 1) * 100
     meas tran ivcc_sleep avg ivcc from=2600n to=3000n
     meas tran iref_sleep avg viref#branch from=2600n to=3000n
     let sleep_current_ua = ivcc_sleep * 1e6
     let iref_sleep_ua = iref_sleep * 1e6
-    print settle_ns sleep_current_ua iref_sleep_ua vce_max_v vce_min_v sleep_base_max_v
+    print settle_ns overshoot_pct sleep_current_ua iref_sleep_ua vce_max_v vce_min_v sleep_base_max_v
   end
   if $case = 1
     let pvcc = ivcc * v(vcc)

@@ -15,12 +15,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 1
      - A beta helper stacks Qb's collector at two Vbe (1.57 V at typical, 1.73 V at slow_cold), so the PMOS mirror falls into triode and S21 drops to about 3.5 dB.
      - high
-     - No beta helper. Qb is diode-connected with 36 kohm (18 Rb) in its base lead, so its base-current drop matches Q1's through Rb.
+     - No beta helper. Qb is diode-connected with 9 kohm (4.5 Rb) in its base lead, so its base-current drop matches Q1's through Rb.
      - wake (vce_max over every HBT, Qb, Qd2 and Qd3 included), rf and function at slow_cold
    * - 2
      - Gains sized with gm = Ic/Vt. With high injection and re, Av is about 3 and Rin about 70 ohm, and S21 is 8.4 to 8.8 dB at slow_hot, code 15.
      - high
-     - Sized with gm_eff. RL is 32 ohm, Rf 300 ohm, Q1 18 emitters, Q3 16 emitters.
+     - Sized with gm_eff. RL is 32 ohm, Q1 18 emitters, Q3 16 emitters. Rf was 300 ohm and is 400 ohm since finding 13.
      - rf (s21_band) and function at slow_hot
    * - 3
      - The input budget took 150 to 200 fF at Q1's base. With the real 207 fF at slow_hot and the Rin of finding 2, S11 is -7.7 dB at 10.6 GHz.
@@ -45,7 +45,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 7
      - S21 goes as I^0.4, so the planned DAC moved S21 by 0.1 dB a code and left slow_hot 0.5 to 0.9 dB low after trim.
      - medium
-     - I = Inom (16 + 2 code) / 32 with 6.25 uA units, 0.5 to 1.44 times Inom. The trim procedure rejects a part whose best code misses by more than 1 dB.
+     - I = Inom (16 + 2 code) / 32, 0.5 to 1.44 times Inom, since replaced by the steeper law of finding 13. The trim procedure rejects a part whose best code misses by more than 1 dB.
      - trim at every corner and over 16 mismatch seeds, and the tcltest case of a part that can't be trimmed
    * - 8
      - The Vce budget named no real device. The highest Vce in operation is Q2's, 1.24 to 1.27 V at fast_hot.
@@ -70,5 +70,40 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 12
      - Qb dissipates about 0.3 mW in one emitter against 0.2 mW an emitter in Q1, so Q1 runs low by an amount that moves with corner.
      - low
-     - Accepted. It is static and lies inside the trim range.
+     - Accepted in the first cut. Qb now runs at Q1's current density (finding 14).
      - trim at every corner
+   * - 13
+     - slow_hot, and the crossings ss 1.89 V 85 C and tt 1.71 V 85 C with low rppd, picked code 15 and stayed about 0.7 dB low, because S21 goes as I^0.30 above Inom and the old law stopped at 1.44 Inom.
+     - high
+     - I = Inom (3 + code) / 8 with code 5 nominal, 0.375 to 2.25 times Inom. At high codes the follower and Q1 ran out of headroom, so Q3's base is now AC-coupled and biased from vcc_rf, vb2 sits one drop higher (R2 6 kohm) and Rf is 400 ohm to hold Rin near 50 ohm as gm rises.
+     - trim at every corner, trim_s21_mismatch_corners (16 seeds at every corner), and the crossings record in doc/crossings.rst
+   * - 14
+     - Every npn13G2 instance has a 10% area sigma whatever its Nx, and Qb was one instance against Q1's two, so untrimmed S21 had a sigma of 0.39 dB at typical and the picked code spread from 5 to 11.
+     - high
+     - Q1 is 9 instances of Nx 2, Q2 8 of Nx 2, Qb 4 of Nx 1 at Q1's density with 9 kohm (4.5 Rb) in its base lead, fed by a 1 to 8 PMOS mirror of 18 fingers.
+     - trim_s21_mismatch and trim_s21_mismatch_corners, with the untrimmed spread printed over the seeds
+   * - 15
+     - The locked 16-seed trim row runs at typical only, so CI would never see a low seed at slow_hot.
+     - medium
+     - An own row, trim_s21_mismatch_corners, holds the trimmed error within 1 dB over 16 seeds at every corner.
+     - that row
+   * - 16
+     - Cin's and Cf's bottom plates sit on Q1's base, and a plate over the emitter strap adds about 68 fF there, which takes S11 at slow_hot towards -8 dB.
+     - medium
+     - No lower metal under Cin or Cf, and the base node is kept compact.
+     - rf (s11_band, s21_band, nf_band) on the extracted gain stage at every corner
+   * - 17
+     - At high codes the collector falls by I RL, so at slow_hot and about 2 Inom Q4's Vce nears 0.2 V and the sink saturates.
+     - medium
+     - The follower's base is AC-coupled through 4 pF and biased from vcc_rf through 4 kohm, so e3 no longer follows the collector's DC level.
+     - wake (vce_min_operation, an own row of at least 0.4 V at codes 0, 5 and 15)
+   * - 18
+     - After the split, the sleep clamps of vb3 and d3 belonged to no leaf, and vb3 sat near 0.5 V 1 us after pd rose.
+     - low
+     - They stay in jaslna_bias with the lines they clamp.
+     - wake (sleep_base)
+   * - 19
+     - Rollett K was computed by the project's own formula beside scikit-rf's.
+     - low
+     - K is taken from scikit-rf's Network.stability.
+     - pytest (known two-port with known K and Delta)

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic, in `signoff sim` runs of the wake and rf benches at the corner named, made before and after each fix.
+Each note gives what failed, the cause and the fix. Figures are from the schematic, in `signoff sim` runs of the trim, wake and rf benches or in an ngspice operating point of the whole macro, at the corner and code named, made before and after each fix.
 
 Rail left charged in sleep
 --------------------------
@@ -38,3 +38,24 @@ Operating point with no reference at -40 C
 - Failed: the wake bench's case with iref at zero did not reach an operating point at slow_cold.
 - Cause: the bench drove its PMOS reference mirror with exactly zero current. At -40 C the mirror's gate node then carries only femtoamperes and is undefined. The macro with its pin open converges. ngspice also prints that the VBIC self-heating limiter received NaN at every operating point in sleep, where the HBTs carry no current, and it converges after gmin stepping.
 - Fix: the bench leaves the pin open (1 Tohm in series) for that case, which is what a chip with no reference presents.
+
+Follower sink saturated at the high codes
+-----------------------------------------
+
+- Failed: with the law Inom (3 + code) / 8, Q4's Vce was 0.28 V at slow_hot, code 13, and 0.24 V at code 15, and S21 there peaked at code 13 and fell above it.
+- Cause: the collector sits I RL below vcc_rf, 1.21 V at code 13, and the follower's emitter one Vbe below that. A smaller emitter resistor on Q4 (10 ohm) still left 0.37 V at code 15.
+- Fix: Q3's base is AC-coupled from the collector through 4 pF and biased from vcc_rf through 4 kohm, so e3 sits near vcc_rf less one Vbe at every code. Q4's Vce is then 0.70 V at slow_hot, code 15, and S21 rises with code to the end of the range.
+
+Q1 short of headroom at the high codes
+--------------------------------------
+
+- Failed: Q1's Vce was 0.30 V at slow_hot, code 13.
+- Cause: vb2 is a fixed Vbe plus the drop on R2, while Q2's Vbe rises with the gain stage's current.
+- Fix: R2 from 4 to 6 kohm lifts vb2 by 0.3 V. The lowest Vce is then 0.43 V (Q1, slow_hot, code 15) and the highest in operation 1.05 V.
+
+Input match lost at the high codes
+----------------------------------
+
+- Failed: S11 at slow_hot, code 13, was -8.67 dB at 10.6 GHz, where the first cut had -9.78 dB.
+- Cause: Rin = (Rf + RL) / (1 + gm_eff RL) falls as the trim raises the current, to 24 ohm at 10.6 GHz.
+- Fix: Rf from 300 to 400 ohm. S11 at slow_hot, code 13, is -10.15 dB, and S21 rose by about 1.4 dB at every corner, so the trim target moved to 12.89 dB.

@@ -59,3 +59,10 @@ Input match lost at the high codes
 - Failed: S11 at slow_hot, code 13, was -8.67 dB at 10.6 GHz, where the first cut had -9.78 dB.
 - Cause: Rin = (Rf + RL) / (1 + gm_eff RL) falls as the trim raises the current, to 24 ohm at 10.6 GHz.
 - Fix: Rf from 300 to 400 ohm. S11 at slow_hot, code 13, is -10.15 dB, and S21 rose by about 1.4 dB at every corner, so the trim target moved to 12.89 dB.
+
+Input match lost after extraction
+---------------------------------
+
+- Failed: with the gain stage extracted, S11 at slow_hot was -8.26 dB at 10.6 GHz (code 14), against -10.15 dB on the schematic.
+- Cause: the Metal5 bottom plates of Cin and Cf add about 41 fF to Q1's base node (56 fF in all from the extraction), more than the plan's 40 fF, and Rin had already fallen to 22 ohm at 10.6 GHz.
+- Fix: Rf from 400 to 450 ohm and Lp from 0.25 to 0.15 nH, so Rin falls less at the top of the band. With the gain stage and decoupling extracted, the worst S11 is -10.04 dB (slow_hot), S21 is flat within 0.27 dB at every corner and the trim target is 12.99 dB. Rf at 500 ohm with Lp at 0.25 nH gave -8.89 dB at slow_hot and -9.83 dB at slow_cold, where Rin rose to 69 ohm at 3.1 GHz.

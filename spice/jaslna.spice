@@ -11,7 +11,7 @@
 .subckt jaslna rfin rfout vcc vss iref pd trim3 trim2 trim1 trim0
 * INDUCTORS
 xlin rfin gin jaslna_inductor l=0.4n q=10 f0=6.85g
-xlp tap vcc_rf jaslna_inductor l=0.25n q=10 f0=6.85g
+xlp tap vcc_rf jaslna_inductor l=0.15n q=10 f0=6.85g         ; less peaking keeps Rin up at 10.6 GHz
 
 * BLOCKS
 xgain gin col vss vbias vb2 clamp_q1 clamp_cascode jaslna_gain

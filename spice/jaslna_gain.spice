@@ -24,7 +24,7 @@ xq2g col cbase q1c vss npn13G2 Nx=2
 xq2h col cbase q1c vss npn13G2 Nx=2
 
 * FEEDBACK
-xrf col fb vss rppd w=2u l=2.81u b=0              ; 400 ohm keeps Rin near 50 ohm at the high codes
+xrf col fb vss rppd w=2u l=3.2u b=0               ; 450 ohm keeps Rin near 50 ohm at the high codes
 xcf fb base cap_cmim w=37u l=37u                  ; 2 pF, DC block only
 
 * CASCODE BASE

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide jaslna_trim 1.0
 
 namespace eval ::jaslna::trim {
-    variable target_db 12.89      ;# S21 at 6.85 GHz, typical corner, code 5
+    variable target_db 12.99      ;# S21 at 6.85 GHz, typical corner, code 5
     variable nominal_code 5
     variable limit_db 1.0
 

@@ -1,32 +1,40 @@
-# jaslna: benches, product tests and sign-off
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function rf trim wake iip3
+BENCHES := function rf trim wake iip3 rules
+CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench)))
+LEAF ?=
 
-.PHONY: typical test unit signoff pending layout $(addprefix typical-,$(BENCHES))
+.PHONY: typical test unit signoff pending layout crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner
 typical: $(addprefix typical-,$(BENCHES))
 
-$(addprefix typical-,$(BENCHES)): typical-%:
-	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical
+$(addprefix typical-,$(BENCHES)): typical-%: layout
+	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical --out build/typical/$*
 
 # LAYOUT, every drawn leaf into build/gds (LEAF=jaslna_gain draws one)
-KLAYOUT ?= klayout
-LEAF ?=
-
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/jaslna_layout.py -rd out=build/gds -rd leaf=$(LEAF)
 
+# CROSSINGS, outside CI (make -j8 crossings); each run's output lands in build/crossings/CORNER-BENCH.txt
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing-%: layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/jaslna_crossings.toml $(lastword $(subst -, ,$*)) \
+	    --corner $(firstword $(subst -, ,$*)) --out build/crossings/$* > build/crossings/$*.txt
+
 # TESTS, as CI runs them
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	tclsh trim/tests/all.tcl
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -1,6 +1,6 @@
 jaslna_gain S21 at 6.85 GHz into a bench load, at the nominal bias current
 .param vdd=1.8
-.param lin=0.4n lp=0.25n q=10 f0=6.85g
+.param lin=0.4n lp=0.15n q=10 f0=6.85g
 
 * SUPPLY
 vsup vcc_rf 0 {vdd}

@@ -42,10 +42,7 @@ foreach case 0 1 2 3 4
   end
   reset
 
-  save vcc vcc#branch viref#branch
-  save @q.xdut.xgain.xq1a.qnpn13g2[ic] @q.xdut.xgain.xq1b.qnpn13g2[ic] @q.xdut.xgain.xq1c.qnpn13g2[ic]
-  save @q.xdut.xgain.xq1d.qnpn13g2[ic] @q.xdut.xgain.xq1e.qnpn13g2[ic] @q.xdut.xgain.xq1f.qnpn13g2[ic]
-  save @q.xdut.xgain.xq1g.qnpn13g2[ic] @q.xdut.xgain.xq1h.qnpn13g2[ic] @q.xdut.xgain.xq1i.qnpn13g2[ic]
+  save vcc vcc#branch viref#branch l.xdut.xlp.lcoil#branch
   save xdut.vcc_rf xdut.col xdut.xgain.q1c xdut.xbuf.e3 xdut.xbuf.e4 xdut.vbias xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.e3r
   save xdut.xgain.base xdut.xgain.cbase xdut.xbuf.b3 xdut.vb3 xdut.xbias.bb
   tran 0.5n $stop
@@ -66,9 +63,8 @@ foreach case 0 1 2 3 4
   let vb_d2 = abs(v(xdut.xbias.d2))
   let vb_d3 = abs(v(xdut.xbias.d3))
   let ivcc = -vcc#branch
-  let iq1 = @q.xdut.xgain.xq1a.qnpn13g2[ic] + @q.xdut.xgain.xq1b.qnpn13g2[ic] + @q.xdut.xgain.xq1c.qnpn13g2[ic]
-  let iq1 = iq1 + @q.xdut.xgain.xq1d.qnpn13g2[ic] + @q.xdut.xgain.xq1e.qnpn13g2[ic] + @q.xdut.xgain.xq1f.qnpn13g2[ic]
-  let iq1 = iq1 + @q.xdut.xgain.xq1g.qnpn13g2[ic] + @q.xdut.xgain.xq1h.qnpn13g2[ic] + @q.xdut.xgain.xq1i.qnpn13g2[ic]
+  * The gain stage's collector current is read in Lp, because extraction renumbers the HBTs.
+  let iq1 = -l.xdut.xlp.lcoil#branch
 
   * highest Vce over the whole run
   let vce_max_v = 0

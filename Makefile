@@ -7,7 +7,7 @@ CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench)))
 LEAF ?=
 
-.PHONY: typical test unit signoff pending layout crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical test unit signoff pending layout plots crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner
 typical: $(addprefix typical-,$(BENCHES))
@@ -18,6 +18,12 @@ $(addprefix typical-,$(BENCHES)): typical-%: layout
 # LAYOUT, every drawn leaf into build/gds (LEAF=jaslna_gain draws one)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/jaslna_layout.py -rd out=build/gds -rd leaf=$(LEAF)
+
+# PLOTS of the drawn leaves for doc/
+plots: layout
+	for leaf in gain dac bias decap; do \
+	    $(PYTHON) layout/plot_layout.py build/gds/jaslna_$$leaf.gds doc/layout_$$leaf.png || exit 1; \
+	done
 
 # CROSSINGS, outside CI (make -j8 crossings); each run's output lands in build/crossings/CORNER-BENCH.txt
 crossings: $(CROSSING_RUNS)

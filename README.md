@@ -2,55 +2,84 @@
 
 jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode with an rppd resistor fed back from collector to base, which sets a real 50 ohm input (Rf = Rs (1 + |Av|)) while the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower complete it. A power-down pin puts it to sleep at tens of nanoamperes, and it wakes into specification within 500 ns.
 
-This is the first cut: every block is hand-written SPICE on the kit's devices, simulated as a schematic. No block is drawn yet.
+Every block is hand-written SPICE on the kit's devices. The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the kit's parametric cells by one KLayout script, and the macro's benches simulate their extracted netlists. The load, the follower, the sleep logic and the supply header are still simulated from their schematics.
 
 ```
- vcc ─────────────┬───────────────────────────────────────────┐
-                  │ jaslna_supply: 6000 um hv PMOS header,     │
-                  │ iref soft start, rail discharge, 51 pF     │
-                  └── vcc_rf ─────┬────────────────┬───────────┘
-                                  Lp 0.25 nH        │
-                                  │                 │
-                             jaslna_load (RL)       │
-                                  │ col             │
- rfin ── Lin 0.4 nH ──── jaslna_gain ──────────────┴── jaslna_buffer ── rfout
-                          Cin, Q1/Q2, Rf + Cf          Q3 follower, Q4 sink, Cout
-                                  │ vbias, vb2          │ vb3
- iref, pd, trim[3:0] ──── jaslna_bias ─────────────────┘
-                          DAC, Qb mirror, cascode and sink bias, pd buffers and sleep sequence
+ vcc ──────────────┬──────────────────────────────────────────────┐
+                   │ jaslna_supply: 6000 um hv PMOS header,        │
+                   │ iref soft start, rail discharge               │
+                   │ jaslna_decap: 7 x 7.35 pF cap_cmim            │
+                   └── vcc_rf ──────┬─────────────────┬────────────┘
+                                    Lp 0.15 nH        │
+                                    │                 │
+                               jaslna_load (RL)       │
+                                    │ col             │
+ rfin ── Lin 0.4 nH ──── jaslna_gain ────────────────┴── jaslna_buffer ── rfout
+                          Cin, Q1/Q2, Rf + Cf            Cc, Q3 follower, Q4 sink, Cout
+                                    │ vbias, vb2           │ vb3
+                             jaslna_bias ──────────────────┘
+                             1 to 8 PMOS mirror, Qb, vb2 and vb3 with their clamps
+                                    │ pdac, pfix
+                             jaslna_dac: unit array on nref, Inom (3 + code) / 8
+                                    │ nref, t0..t3
+ iref, pd, trim[3:0] ──────── jaslna_sleep: input buffers, iref switch, sleep sequence
 ```
 
 ## Results
 
-From `signoff run signoff/jaslna.toml` (signoff 1.6c) on 24 December 2026, at the typical, slow_cold, fast_hot and slow_hot corners and 16 mismatch samples. Every figure is from the schematic, because no layout is drawn yet. RF rows are taken at the code that the trim procedure picks at each corner. The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the open items are listed in signoff/pending.
+From `make signoff` on 24 December 2026, which runs `signoff run` (signoff 1.6c) on every configuration in signoff/, at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner. signoff/jaslna.toml ends SIGNOFF OPEN with model_s21 the only open row, and every leaf configuration ends SIGNOFF PASS.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 11.65 dB | typical |
-| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 10.95 dB | slow_hot |
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 10.70 dB | slow_hot |
-| S11, greatest in band | at most -8 dB | -9.78 dB | slow_hot |
-| NF, greatest in band | at most 5 dB | 3.76 dB | slow_hot |
-| Gain flatness (printed) | | 0.65 dB | fast_hot |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 8.1 | slow_hot |
-| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.66 | fast_hot |
-| S21 at 6.85 GHz after trim, less typical | within 1 dB | -0.72 dB | slow_hot |
-| The same over 16 mismatch samples | within 1 dB | -0.10 dB | typical |
-| S21 at code 8 before trim, less typical (printed) | | -1.68 dB | slow_hot |
-| Settling to 2% after enable | at most 500 ns | 280 ns | slow_cold |
-| Sleep supply current | at most 5 uA | 0.074 uA | fast_hot |
-| Power, enable on | at most 24 mW | 19.2 mW | typical |
-| Highest Vce of any HBT | at most 1.5 V | 1.17 V | slow_cold |
+| Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 12.98 dB | typical |
+| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 12.93 dB | slow_hot |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.74 dB | slow_hot |
+| S11, greatest in band | at most -8 dB | -10.04 dB | slow_hot |
+| NF, greatest in band | at most 5 dB | 3.19 dB | slow_hot |
+| Gain flatness (printed) | | 0.26 dB | fast_hot |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 13.1 | typical |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.60 | fast_hot |
+| S21 at 6.85 GHz after trim, less typical | within 1 dB | 0.16 dB | slow_cold |
+| The same over 16 mismatch samples at every corner (own row) | within 1 dB | -0.24 dB | typical |
+| S21 at code 5 before trim, less typical (printed) | | -1.76 dB | slow_hot |
+| Settling to 2% after enable | at most 500 ns | 274 ns | slow_cold |
+| Sleep supply current | at most 5 uA | 0.075 uA | fast_hot |
+| Power, enable on | at most 24 mW | 21.6 mW | typical |
+| Highest Vce of any HBT | at most 1.5 V | 1.04 V | slow_hot |
+| Lowest Vce of any HBT while awake, codes 0, 5 and 15 (own row) | at least 0.4 V | 0.43 V | slow_hot |
+| Q1 current overshoot at wake-up (own row) | at most 100% | 73% | fast_hot |
 | Highest HBT base voltage in sleep | at most 0.1 V | 0.030 V | slow_hot |
-| IIP3, two tones (printed) | | -8.7 dBm | typical |
-| Stretch: S11 at most -10 dB | | -9.78 dB, missed | slow_hot |
-| Stretch: NF at most 4 dB | | 3.76 dB, met | slow_hot |
+| LU.b violations, own script, every drawn leaf | 0 | 0 | |
+| Wide-line spacing violations, own script | 0 | 0 | |
+| IIP3, two tones (printed) | | -10.5 dBm | typical |
+| Stretch: S11 at most -10 dB | | -10.04 dB, met | slow_hot |
+| Stretch: NF at most 4 dB | | 3.19 dB, met | slow_hot |
 
-The model agreement and the two own layout rules are not measured yet. They stand in signoff/pending with everything else not yet built.
+The trim procedure picks code 5 at typical and slow_cold, 6 at fast_hot and 12 at slow_hot. Over the 16 mismatch samples it picks 4 to 6 at typical, 4 and 5 at slow_cold, 5 and 6 at fast_hot, and 11 to 14 at slow_hot. Before trim, S21 at code 5 spreads from 12.66 to 13.38 dB over the samples at typical.
+
+The model agreement (model_s21) is not measured yet, because the model is not built. It stands in signoff/pending with everything else not yet built.
+
+## Drawn leaves
+
+`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/LEAF.gds. Each drawn leaf has a configuration of its own (signoff/LEAF.toml) with zero DRC errors, an LVS match and one row on that block alone, from the same run.
+
+| Leaf | Area | Extracted wiring | Row | Limit | Worst |
+|---|---|---|---|---|---|
+| jaslna_gain | 14020 um2 | 136 fF | S21 into a bench load at 6.85 GHz, no trim | at least 10.9 dB | 13.21 dB, slow_hot |
+| jaslna_dac | 2107 um2 | 216 fF | smallest code step, 16 samples | at least 0.5 of Inom/8 | 0.85, slow_hot |
+| jaslna_bias | 9109 um2 | 309 fF | mirror ratio error, 16 samples | at most 3% | 1.06%, slow_cold |
+| jaslna_decap | 45351 um2 | 65 fF | capacitance | at least 45 pF | 46.5 pF, fast_hot |
+
+![jaslna_gain](doc/layout_gain.png)
+![jaslna_dac](doc/layout_dac.png)
+![jaslna_bias](doc/layout_bias.png)
+![jaslna_decap](doc/layout_decap.png)
+
+The pictures are drawn from the GDS by layout/plot_layout.py (`make plots`).
 
 ## Use
 
-The main job runs every testbench at the typical corner:
+The main job runs every testbench of the macro at the typical corner:
 
     make typical
 
@@ -58,11 +87,13 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test
 
-`make test` runs the trim procedure's tcltest suite, the measurement code's pytest checks, `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make test` runs the trim procedure's tcltest suite and the pytest checks of the measurement code and the rule script, draws the layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+`make -j8 crossings` runs the trim, rf and wake benches at five crossings of the specification's ranges that the locked corners leave out, from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, tclsh 8.6 and Python 3 with scikit-rf and pytest.
+The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, tclsh 8.6 and Python 3 with scikit-rf and pytest.
 
 ## Ports
 
@@ -74,16 +105,18 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | vss | ground | ground and substrate |
 | iref | input | 50 uA at 27 C, PTAT, into the pin, compliance 0.5 V to vcc; it must flow whenever pd is low |
 | pd | input | high puts the macro to sleep |
-| trim[3:0] | input | bias trim code, binary, 8 is nominal |
+| trim[3:0] | input | bias trim code, binary, 5 is nominal; the bias is Inom (3 + code) / 8 |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a file, and the top level jaslna.spice |
-| bench/ | ngspice decks (wake, iip3) and Tcl command testbenches (function, rf, trim) |
+| spice/ | one hand-written subcircuit a file, and the top level jaslna.spice; spice/dac_units.py types out the DAC's unit array and holds its placement |
+| bench/ | ngspice decks (wake, iip3 and one for each drawn leaf) and Tcl command testbenches (function, rf, trim) |
+| layout/ | the KLayout script that draws the core, the own rule script (LU.b and wide-line spacing) and the plot script |
 | trim/ | the production trim procedure and its tcltest suite |
 | measure/ | S-parameter, stability and noise-figure measurement code |
-| signoff/ | the configuration, the locked limits (copies) and the pending list |
-| tests/ | pytest checks and their inputs in tests/cases/ |
-| doc/ | design review table and design failure notes |
+| signoff/ | the configurations, the locked limits (copies) and the pending list |
+| crossings/ | the configuration of the crossings, outside CI |
+| tests/ | pytest checks, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review table, design failure notes, crossings record and layout pictures |

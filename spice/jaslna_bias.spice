@@ -40,7 +40,7 @@ xmpb2 vb2 pfix vcc vcc sg13_hv_pmos w=60u l=1u ng=3 ad=20.4p as=20.4p pd=122u ps
 xmpb3 d3 pfix vcc vcc sg13_hv_pmos w=70u l=1u ng=7 ad=23.8p as=23.8p pd=142u ps=142u    ; 175 uA
 
 * CASCODE BIAS
-* Q1 keeps about 0.5 V across it: vb2 is one Vbe plus the drop on R2.
+* vb2 is one Vbe plus the drop on R2, so Q1 keeps 0.4 V even at the highest code, where Q2's Vbe is largest.
 xr2 vb2 d2 vss rppd w=0.5u l=11.3u b=0          ; 6 kohm
 xqd2 d2 d2 vss vss npn13G2 Nx=1
 xmcv2 vb2 clamp_cascode vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -30,8 +30,9 @@ proc ::jaslna::bench::write_file {path text} {
 
 # NETLIST
 # signoff supplies the leaf cells in $SIGNOFF_NETLIST, so the top level is read with the
-# includes of those leaves left out and every other include given its whole path.
-proc ::jaslna::bench::netlist {} {
+# includes of those leaves left out and every other include given its whole path. A block
+# bench that feeds its blocks itself leaves out the macro's bench sources.
+proc ::jaslna::bench::netlist {{sources 1}} {
     variable root
     set cells [read_file [env SIGNOFF_NETLIST]]
     set defined [lmap {- name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} [string tolower $cells]] {set name}]
@@ -50,18 +51,20 @@ proc ::jaslna::bench::netlist {} {
             lappend lines $line
         }
     }
-    lappend lines ".include \"[file join $root bench sources.spice]\""
+    if {$sources} {
+        lappend lines ".include \"[file join $root bench sources.spice]\""
+    }
     return [join $lines \n]
 }
 
 # NGSPICE RUN
 # A run fails on any error line, a non-zero exit or a missing figure, never on a figure's value.
-proc ::jaslna::bench::simulate {name title body} {
+proc ::jaslna::bench::simulate {name title body {sources 1}} {
     set folder [env SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set messages [file join $folder $name.err]
-    write_file $deck "$title\n[netlist]\n$body\n.end\n"
+    write_file $deck "$title\n[netlist $sources]\n$body\n.end\n"
 
     # stderr goes to a file of its own, so that no message lands inside a printed number
     if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {

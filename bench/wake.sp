@@ -107,6 +107,8 @@ foreach case 0 1 2 3 4
     meas tran pvcc_awake avg pvcc from=1500n to=1590n
     let power_mw = pvcc_awake * 1e3
     print power_mw
+    * waveforms for the datasheet, in the run folder
+    wrdata wake_nominal.txt ivcc iq1 v(xdut.vcc_rf)
   end
   if $case = 3
     let noiref_vce_max_v = vce_max_v

@@ -2,12 +2,12 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function rf trim wake iip3 model rules
+BENCHES := function rf trim wake iip3 overdrive model rules
 CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench)))
 LEAF ?=
 
-.PHONY: typical test unit model signoff pending layout plots datasheet-plots crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical test unit model signoff pending layout plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner
 typical: $(addprefix typical-,$(BENCHES))
@@ -25,9 +25,15 @@ plots: layout
 	    $(PYTHON) layout/plot_layout.py build/gds/jaslna_$$leaf.gds doc/layout_$$leaf.png || exit 1; \
 	done
 
-# DATASHEET PLOTS from the last whole run of signoff/jaslna.toml
+# DATASHEET PLOTS and the model's parameter files, from the last whole run of signoff/jaslna.toml
 datasheet-plots:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/jaslna doc
+
+model-params:
+	@mkdir -p model/params
+	for corner in typical slow_cold fast_hot slow_hot; do \
+	    cp build/signoff/jaslna/spec/model/$$corner/jaslna_params.txt model/params/$$corner.txt || exit 1; \
+	done
 
 # CROSSINGS, outside CI (make -j8 crossings); each run's output lands in build/crossings/CORNER-BENCH.txt
 crossings: $(CROSSING_RUNS)
@@ -42,6 +48,7 @@ test: unit model layout signoff pending
 
 unit:
 	tclsh trim/tests/all.tcl
+	tclsh trim/tests/all.tcl -testdir $(CURDIR)/bench/tests
 	$(PYTHON) -m pytest -q tests
 
 # MODEL, the real-number model's testbench, probe and garbled parameter files

@@ -157,6 +157,60 @@ proc ::jaslna::bench::trim {} {
     return [::jaslna::trim::run $part [list ::jaslna::bench::lookup $table] -record $record]
 }
 
+# MEASUREMENTS
+
+proc ::jaslna::bench::numbers {what values} {
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {double($value)}} number] || !(abs($number) < Inf)} {
+            error "$what: '$value' is not a finite number"
+        }
+    }
+}
+
+# The level at which a rising figure first reaches the threshold, interpolated linearly
+# between the two levels around it. A sweep that starts at or above the threshold, or
+# never reaches it, does not bracket it and fails.
+proc ::jaslna::bench::crossing {levels values threshold} {
+    numbers levels $levels
+    numbers values $values
+    numbers threshold [list $threshold]
+    if {[llength $levels] < 2 || [llength $levels] != [llength $values]} {
+        error "crossing: [llength $levels] levels against [llength $values] values"
+    }
+    set previous {}
+    foreach level $levels value $values {
+        if {[llength $previous] && $level <= [lindex $previous 0]} {
+            error "crossing: levels must ascend, $level follows [lindex $previous 0]"
+        }
+        if {$value >= $threshold} {
+            if {![llength $previous]} {
+                error "crossing: the first level, $level, already reaches $threshold"
+            }
+            lassign $previous lower lower_value
+            return [expr {$lower + ($level - $lower) * ($threshold - $lower_value) / ($value - $lower_value)}]
+        }
+        set previous [list $level $value]
+    }
+    error "crossing: no level up to [lindex $levels end] reaches $threshold"
+}
+
+# Smallest rise from one code to the next, in LSB: the whole rise over the number of steps.
+proc ::jaslna::bench::smallest_step {values} {
+    numbers steps $values
+    if {[llength $values] < 2} {
+        error "smallest_step: needs two values or more"
+    }
+    set lsb [expr {double([lindex $values end] - [lindex $values 0]) / ([llength $values] - 1)}]
+    if {$lsb <= 0} {
+        error "smallest_step: the values do not rise from the first to the last"
+    }
+    set smallest Inf
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        set smallest [expr {min($smallest, ($high - $low) / $lsb)}]
+    }
+    return $smallest
+}
+
 proc ::jaslna::bench::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -300,12 +300,7 @@ set nominal $::jaslna::model::nominal_code
 set bias [::jaslna::model::bias_codes]
 set currents [dict get $bias currents]
 set i_nominal [lindex $currents $nominal]
-set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / 15.0}]
-set step_min Inf
-for {set code 0} {$code < 15} {incr code} {
-    set step [expr {([lindex $currents $code+1] - [lindex $currents $code]) / $lsb}]
-    if {$step < $step_min} {set step_min $step}
-}
+set step_min [::jaslna::bench::smallest_step $currents]
 set table [::jaslna::model::path bias_currents.txt]
 set lines {}
 for {set code 0} {$code < 16} {incr code} {lappend lines "$code [lindex $currents $code]"}

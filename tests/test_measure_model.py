@@ -120,3 +120,24 @@ def test_command_fails_on_a_missing_file(tmp_path):
             "--rail-ns=100", "--settle-ns=100", "--out", str(tmp_path / "params.txt")]
     assert model.main(argv) == 1
     assert not (tmp_path / "params.txt").exists()
+
+
+# PARAMETER FILE
+def test_parameter_file_layout(tmp_path):
+    freq = np.array([3.1e9, 6.85e9])
+    coefficients = np.array([[12.0, 13.0], [3.5, 3.7], [-1.0, -1.1]])
+    table = {"corner": "typical", "code_nominal": 5, "currents": [1e-4 * (3 + code) / 8 for code in range(16)],
+             "freq": freq, "s21": coefficients, "s11": -coefficients, "nf": coefficients / 4}
+    path = tmp_path / "params.txt"
+    model.write_parameters(path, table, [("iip3_dbm", -10.5), ("rail_ns", 120.0)])
+    lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert lines[0] == ["corner", "typical"]
+    assert lines[1] == ["code_nominal", "5"]
+    currents = [line for line in lines if line[0] == "current"]
+    assert [int(line[1]) for line in currents] == list(range(16))
+    assert float(currents[13][2]) == pytest.approx(2e-4)
+    bands = [line for line in lines if line[0] == "band"]
+    assert [float(line[1]) for line in bands] == pytest.approx(list(freq))
+    assert [float(value) for value in bands[1][2:]] == pytest.approx(
+        [13.0, 3.7, -1.1, -13.0, -3.7, 1.1, 3.25, 0.925, -0.275])
+    assert lines[-2:] == [["iip3_dbm", "-10.5"], ["rail_ns", "120"]]

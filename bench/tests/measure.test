@@ -1,0 +1,73 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benchlib.tcl]
+
+# CROSSING
+
+test crossing-known "compression rising 0.25 dB a dB crosses 1 dB at -20 dBm" -body {
+    set levels {-24 -23 -22 -21 -20 -19}
+    set values [lmap level $levels {expr {0.25 * ($level + 24)}}]
+    format %.6f [::jaslna::bench::crossing $levels $values 1]
+} -result -20.000000
+
+test crossing-between "interpolates between the two levels around the threshold" -body {
+    format %.6f [::jaslna::bench::crossing {-24 -22 -21 -20 -19} {0.34 0.58 0.76 1.01 1.36} 1]
+} -result -20.040000
+
+test crossing-threshold "a threshold twice as high crosses elsewhere" -body {
+    format %.6f [::jaslna::bench::crossing {-24 -23 -22 -21 -20 -19 -18 -17 -16} {0 0.25 0.5 0.75 1 1.25 1.5 1.75 2} 2]
+} -result -16.000000
+
+test crossing-first-above "a sweep that starts above the threshold fails" -body {
+    ::jaslna::bench::crossing {-20 -19 -18} {1.2 1.5 2.0} 1
+} -returnCodes error -match glob -result "*already reaches 1"
+
+test crossing-never "a sweep that never reaches the threshold fails" -body {
+    ::jaslna::bench::crossing {-24 -22 -20} {0.2 0.4 0.9} 1
+} -returnCodes error -match glob -result "*no level up to -20 reaches 1"
+
+test crossing-descending "levels out of order fail" -body {
+    ::jaslna::bench::crossing {-20 -22 -24} {0.2 0.6 1.2} 1
+} -returnCodes error -match glob -result "*must ascend*"
+
+test crossing-garbled "a value that is not a number fails" -body {
+    ::jaslna::bench::crossing {-24 -22 -20} {0.2 nan 1.2} 1
+} -returnCodes error -match glob -result "*not a finite number"
+
+test crossing-lengths "levels and values of different lengths fail" -body {
+    ::jaslna::bench::crossing {-24 -22 -20} {0.2 1.2} 1
+} -returnCodes error -match glob -result "crossing: 3 levels against 2 values"
+
+# SMALLEST STEP
+
+test step-even "an even law gives steps of one LSB" -body {
+    format %.6f [::jaslna::bench::smallest_step {75 100 125 150 175}]
+} -result 1.000000
+
+test step-first "a short first step is found" -body {
+    format %.6f [::jaslna::bench::smallest_step {0 1 4 6 8}]
+} -result 0.500000
+
+test step-last "a short last step is found" -body {
+    format %.6f [::jaslna::bench::smallest_step {0 2 4 7 8}]
+} -result 0.500000
+
+test step-falling "a step down is negative" -body {
+    format %.6f [::jaslna::bench::smallest_step {0 3 2 5 8}]
+} -result -0.500000
+
+test step-reversed "values that fall from first to last fail" -body {
+    ::jaslna::bench::smallest_step {8 6 4 2 0}
+} -returnCodes error -match glob -result "*do not rise*"
+
+test step-one "a single value fails" -body {
+    ::jaslna::bench::smallest_step {1e-4}
+} -returnCodes error -match glob -result "*two values or more"
+
+test step-garbled "a value that is not a number fails" -body {
+    ::jaslna::bench::smallest_step {1e-4 x 3e-4}
+} -returnCodes error -match glob -result "*'x' is not a finite number"
+
+cleanupTests

@@ -140,6 +140,7 @@ def read_run(run, temps):
         "target_db": load(TRIM_SCRIPT, read_target),
         "sweeps": {corner: load(trim_folder / corner / "trim_sweep.log", read_sweep) for corner in temps},
         "picks": {corner: load(trim_folder / corner / "trim_record.txt", read_record) for corner in temps},
+        "rf_picks": {corner: load(rf_folder / corner / "trim_record.txt", read_record) for corner in temps},
         "wake": load(run / "spec" / "wake" / "typical" / "wake_nominal.txt", read_wake),
     }
 
@@ -159,11 +160,11 @@ def save(fig, out, name):
     plt.close(fig)
 
 
-def plot_s21_s11(sparameters, out):
+def plot_s21_s11(sparameters, labels, out):
     fig, axis = figure()
     axis.axvspan(*BAND_GHZ, color="0.92", zorder=0)
     for index, (corner, curves) in enumerate(sparameters.items()):
-        axis.plot(curves["freq_ghz"], curves["s21_db"], color=f"C{index}", label=corner)
+        axis.plot(curves["freq_ghz"], curves["s21_db"], color=f"C{index}", label=labels[corner])
         axis.plot(curves["freq_ghz"], curves["s11_db"], color=f"C{index}", linestyle="--")
     axis.plot([], [], color="black", label="S21")
     axis.plot([], [], color="black", linestyle="--", label="S11")
@@ -173,20 +174,20 @@ def plot_s21_s11(sparameters, out):
     save(fig, out, "datasheet_s21_s11.png")
 
 
-def plot_nf(noise, temps, out):
+def plot_nf(noise, temps, labels, out):
     fig, axis = figure()
     for index, (corner, (freq_ghz, nf_db)) in enumerate(noise.items()):
-        axis.plot(freq_ghz, nf_db, color=f"C{index}", label=f"{corner} ({temps[corner]:g} C)")
+        axis.plot(freq_ghz, nf_db, color=f"C{index}", label=f"{labels[corner]}, {temps[corner]:g} C")
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("NF (dB)")
     axis.legend(fontsize="small")
     save(fig, out, "datasheet_nf.png")
 
 
-def plot_stability(sparameters, out):
+def plot_stability(sparameters, labels, out):
     fig, (upper, lower) = figure(rows=2)
     for index, (corner, curves) in enumerate(sparameters.items()):
-        upper.plot(curves["freq_ghz"], curves["k"], color=f"C{index}", label=corner)
+        upper.plot(curves["freq_ghz"], curves["k"], color=f"C{index}", label=labels[corner])
         lower.plot(curves["freq_ghz"], curves["delta"], color=f"C{index}")
     for axis in (upper, lower):
         axis.axhline(1, color="black", linewidth=0.8)
@@ -249,9 +250,11 @@ def main(argv=None):
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
 
-    plot_s21_s11(data["sparameters"], arguments.out)
-    plot_nf(data["noise"], temps, arguments.out)
-    plot_stability(data["sparameters"], arguments.out)
+    # The rf bench trims each corner before it measures, so its curves carry their code.
+    labels = {corner: f"{corner}, code {code}" for corner, (code, _, _) in data["rf_picks"].items()}
+    plot_s21_s11(data["sparameters"], labels, arguments.out)
+    plot_nf(data["noise"], temps, labels, arguments.out)
+    plot_stability(data["sparameters"], labels, arguments.out)
     plot_trim(data["sweeps"], data["picks"], data["target_db"], arguments.out)
     plot_wake(data["wake"], arguments.out)
     return 0

@@ -33,6 +33,7 @@ def run(tmp_path):
         trim.mkdir(parents=True)
         shutil.copy(CASES / "gain.s2p", rf / "jaslna.s2p")
         shutil.copy(CASES / "noise.txt", rf / "inoise.txt")
+        shutil.copy(CASES / "trim_record.txt", rf / "trim_record.txt")
         shutil.copy(CASES / "trim_sweep.log", trim / "trim_sweep.log")
         shutil.copy(CASES / "trim_record.txt", trim / "trim_record.txt")
     wake = folder / "spec" / "wake" / "typical"
@@ -82,8 +83,8 @@ def test_garbled_trim_sweep_fails_and_names_it(run):
 
 
 @pytest.mark.parametrize(
-    "name", ["rf/typical/inoise.txt", "trim/slow_cold/trim_sweep.log", "trim/typical/trim_record.txt",
-             "wake/typical/wake_nominal.txt"],
+    "name", ["rf/typical/inoise.txt", "rf/slow_hot/trim_record.txt", "trim/slow_cold/trim_sweep.log",
+             "trim/typical/trim_record.txt", "wake/typical/wake_nominal.txt"],
 )
 def test_every_missing_input_fails(run, capsys, name):
     (run / "spec" / name).unlink()

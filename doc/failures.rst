@@ -66,3 +66,10 @@ Input match lost after extraction
 - Failed: with the gain stage extracted, S11 at slow_hot was -8.26 dB at 10.6 GHz (code 14), against -10.15 dB on the schematic.
 - Cause: the Metal5 bottom plates of Cin and Cf add about 41 fF to Q1's base node (56 fF in all from the extraction), more than the plan's 40 fF, and Rin had already fallen to 22 ohm at 10.6 GHz.
 - Fix: Rf from 400 to 450 ohm and Lp from 0.25 to 0.15 nH, so Rin falls less at the top of the band. With the gain stage and decoupling extracted, the worst S11 is -10.04 dB (slow_hot), S21 is flat within 0.27 dB at every corner and the trim target is 12.99 dB. Rf at 500 ohm with Lp at 0.25 nH gave -8.89 dB at slow_hot and -9.83 dB at slow_cold, where Rin rose to 69 ohm at 3.1 GHz.
+
+Collector swing at the largest input
+------------------------------------
+
+- Failed: with a 6.85 GHz tone of 0 dBm available at the trimmed code, Q2's Vce reached 1.57 V and Q4's 1.54 V at fast_hot. At -5 dBm Q4 still reached 1.46 V there, 40 mV short of the limit, while every other corner stayed below 1.27 V.
+- Cause: the cascode collector and the follower's emitter swing with the output, and Q4's Vce (e3 less e4) follows the follower's swing. At fast_hot it rises by about 80 mV a dB of input above -6 dBm.
+- Fix: the datasheet allows at most -6 dBm at the input, where the highest Vce is 1.37 V (Q4, fast_hot), and the overdrive bench holds every HBT under 1.5 V at that level at every corner.

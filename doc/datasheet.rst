@@ -1,0 +1,405 @@
+jaslna datasheet
+================
+
+jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + |Av|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 300 ns.
+
+Block diagram
+-------------
+
+::
+
+   vcc ──────────────┬──────────────────────────────────────────────┐
+                     │ jaslna_supply: 6000 um hv PMOS header,        │
+                     │ iref soft start, rail discharge               │
+                     │ jaslna_decap: 7 x 7.35 pF cap_cmim            │
+                     └── vcc_rf ──────┬─────────────────┬────────────┘
+                                      Lp 0.15 nH        │
+                                      │                 │
+                                 jaslna_load (RL)       │
+                                      │ col             │
+   rfin ── Lin 0.4 nH ──── jaslna_gain ────────────────┴── jaslna_buffer ── rfout
+                            Cin, Q1/Q2, Rf + Cf            Cc, Q3 follower, Q4 sink, Cout
+                                      │ vbias, vb2           │ vb3
+                               jaslna_bias ──────────────────┘
+                               1 to 8 PMOS mirror, Qb, vb2 and vb3 with their clamps
+                                      │ pdac, pfix
+                               jaslna_dac: unit array on nref, Inom (3 + code) / 8
+                                      │ nref, t0..t3
+   iref, pd, trim[3:0] ──────── jaslna_sleep: input buffers, iref switch, sleep sequence
+
+The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the PDK's parametric cells. The load, the follower, the sleep logic and the supply header are schematic blocks, and the inductors are lumped parts outside the core.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfin
+     - input
+     - RF input, 50 ohm, AC-coupled inside
+   * - rfout
+     - output
+     - RF output into 50 ohm with 150 fF (the mixer's input), AC-coupled inside
+   * - vcc
+     - supply
+     - 1.8 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - iref
+     - input
+     - reference current into the pin
+   * - pd
+     - input
+     - 1.8 V CMOS, high puts the macro to sleep
+   * - trim[3:0]
+     - input
+     - 1.8 V CMOS, bias trim code, binary, 5 is nominal
+
+The control pins drive gates only.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vcc
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - iref, proportional to absolute temperature
+     -
+     - 50 at 27 C
+     -
+     - uA
+   * - iref pin voltage (compliance)
+     - 0.5
+     -
+     - vcc
+     - V
+   * - RF input, available from 50 ohm at 6.85 GHz
+     -
+     -
+     - -6
+     - dBm
+
+iref must flow whenever pd is low. Without it the header never turns on and the macro stays asleep, so a missing reference costs gain, not the device. The chip may leave iref on in sleep, since the open switch lets its source saturate at vcc.
+
+The largest RF input is set by the collector voltages, not by linearity. At -6 dBm the highest Vce of any HBT is 1.37 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 11 to 14.5 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm.
+
+External parts
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Q at 6.85 GHz
+     - Placed
+   * - Lin
+     - 0.4 nH
+     - 10
+     - between the rfin pad and Cin, resonates Q1's base capacitance at the top of the band
+   * - Lp
+     - 0.15 nH
+     - 10
+     - in series with RL to vcc_rf, shunt peaking
+
+Both are simulated as an L with a series R set by the stated Q. A lower Q costs gain and noise at the top of the band.
+
+Electrical characteristics
+--------------------------
+
+The figures below are from the `make signoff` run of 24 December 2026, 06:17 UTC, which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure. RF figures are at the code that the trim procedure picked at each corner (5, 5, 6 and 12). "Extracted" means the transistor-level macro with jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap simulated from their extracted layouts and the other leaves from their schematics. Band figures are the worst in 3.1 to 10.6 GHz at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - S21, least in band
+     - 12.74
+     - 12.80
+     - 13.00
+     - dB
+     - extracted
+   * - S21, greatest in band
+     - 12.96
+     - 13.02
+     - 13.17
+     - dB
+     - extracted
+   * - Gain flatness, greatest less least S21 in band
+     - 0.17
+     - 0.22
+     - 0.26
+     - dB
+     - extracted
+   * - S21 at 6.85 GHz after trim, corners and 16 samples at each
+     - 12.75
+     - 12.99
+     - 13.20
+     - dB
+     - extracted
+   * - S11, greatest in band
+     - -12.01
+     - -11.65
+     - -10.04
+     - dB
+     - extracted
+   * - NF, greatest in band, source at 290 K
+     - 2.19
+     - 2.50
+     - 3.19
+     - dB
+     - extracted
+   * - Rollett K, least from 0.5 to 20 GHz
+     - 13.1
+     - 13.1
+     - 13.5
+     - 
+     - extracted
+   * - \|Delta\|, greatest from 0.5 to 20 GHz
+     - 0.49
+     - 0.54
+     - 0.60
+     - 
+     - extracted
+   * - Input IP3, two tones at 6.85 and 6.90 GHz
+     - 
+     - -10.5
+     - 
+     - dBm
+     - extracted, typical only
+   * - Input 1 dB compression point at 6.85 GHz
+     - 
+     - -20.0
+     - 
+     - dBm
+     - extracted, typical only
+   * - Gain compression of a -6 dBm tone at 6.85 GHz
+     - 11.1
+     - 12.6
+     - 14.5
+     - dB
+     - extracted
+   * - Highest Vce of any HBT with a -6 dBm tone
+     - 1.14
+     - 1.21
+     - 1.37
+     - V
+     - extracted
+   * - Power with pd low, code 5
+     - 15.7
+     - 21.6
+     - 27.5
+     - mW
+     - extracted
+   * - Supply current in sleep, 1.0 to 1.4 us after pd rises, codes 0, 5 and 15
+     - 0.013
+     - 0.017
+     - 0.160
+     - uA
+     - extracted
+   * - iref pin current in sleep
+     - 0
+     - 0.000001
+     - 0.0002
+     - uA
+     - extracted
+   * - Wake-up, pd falling to Q1's collector current within 2%, codes 0, 5 and 15
+     - 158
+     - 230
+     - 274
+     - ns
+     - extracted
+   * - Q1's current overshoot during wake-up, codes 0, 5 and 15
+     - 0.04
+     - 8.9
+     - 73
+     - %
+     - extracted
+   * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
+     - 0.90
+     - 0.95
+     - 1.05
+     - V
+     - extracted
+   * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
+     - 0.43
+     - 0.71
+     - 0.76
+     - V
+     - extracted
+   * - Highest HBT base voltage in sleep
+     - 0.001
+     - 0.003
+     - 0.030
+     - V
+     - extracted
+   * - Trim code picked, corners and 16 samples at each
+     - 4
+     - 5
+     - 14
+     - 
+     - extracted
+   * - Bias current step between adjacent codes
+     - 0.84
+     - 0.98
+     - 0.98
+     - LSB
+     - extracted
+   * - Model against transistors, \|S21 difference\| at 6.85 GHz and the picked code
+     - 0.0003
+     - 0.005
+     - 0.017
+     - dB
+     - model and extracted
+
+Power-down and wake-up
+----------------------
+
+Sleep entry is sequenced so that no HBT sees more than 1.5 V. pd rising turns the header off at once, and the amplifier's own current empties vcc_rf. About 30 ns later a delayed copy of pd clamps Q1's base, opens the iref path and turns the DAC off. The remaining bias lines are clamped to vss once vcc_rf is below about 0.9 V, and a weak discharge then holds the rail at vss. Sleep is defined from 1 us after pd rises.
+
+pd falling releases the clamps, closes the iref path, and lets a pull-down mirrored from iref turn the header on over about 100 ns. Q1's base clamp is held until vcc_rf has passed about 0.9 V, so the rail's edge can't kick Q1's collector. The quiescent collector current then settles with the time constant of Q1's base network behind Rb.
+
+Trim procedure
+--------------
+
+The production tester trims each part once, with the procedure in trim/jaslna_trim.tcl:
+
+1. Power the part at 1.8 V with iref flowing and pd low.
+2. Measure S21 at 6.85 GHz, from a 50 ohm source into 50 ohm with 150 fF, at each of the 16 codes.
+3. Call ``::jaslna::trim::run PART MEASURE -record FILE``, where MEASURE is a command that returns S21 in dB for a code. It picks the code whose S21 lies nearest the typical value, 12.99 dB, and judges it.
+4. Program the returned code. A part whose best code still misses by more than 1 dB is returned as rejected and must not be shipped.
+
+Each part adds one line to the record: part, code, S21 at that code, S21 at code 5 and the status (trimmed or rejected). The procedure fails, and records nothing, on a measurement that is missing, not a number or not finite.
+
+Real-number model
+-----------------
+
+model/jaslna.sv is a real-number SystemVerilog model of the macro for the receiver's simulations. It has the macro's pins, with rfin, rfout, vcc and iref as reals, and an extra real output icc for the current it draws from vcc. rfin is taken as the wave incident from a 50 ohm source, which is the pin voltage when the input is matched, and rfout as the voltage across the 50 ohm and 150 fF load, so rfout / rfin is S21 at the carrier. S11 and NF are reported, and S11 is not applied to rfin.
+
+Its behaviour is a handful of formulas in the parameters of one corner:
+
+- x = ln(I(code) / I(5)), with I the bias current at each code.
+- S21, S11 and NF in dB are q0 + q1 x + q2 x^2 at each frequency row, interpolated linearly in frequency.
+- A cubic set by IIP3 compresses the output, so the model's P1dB is 9.64 dB below its IIP3.
+- After pd falls, the output is zero until the rail has come up and then rises as 1 - exp(-t / tau), reaching 98% at the wake-up delay.
+- pd high gives no output and the sleep current.
+- An unknown or floating pd, or an unknown trim bit while pd is low, gives NaN at rfout and icc and an error message. A missing iref gives no output and a warning.
+
+The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone, and the wake-up of the supply and bias and of the gain stage. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both.
+
+.. list-table:: Model against the extracted macro, same run
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - S21, model (dB)
+     - S21, extracted (dB)
+     - \|Difference\| (dB)
+     - Wake-up, model (ns)
+     - Wake-up at code 5, extracted (ns)
+     - IIP3, model (dBm)
+   * - typical
+     - 5
+     - 12.997
+     - 12.992
+     - 0.005
+     - 210
+     - 230
+     - -10.44
+   * - slow_cold
+     - 5
+     - 13.149
+     - 13.149
+     - 0.001
+     - 270
+     - 209
+     - -13.09
+   * - fast_hot
+     - 6
+     - 13.151
+     - 13.134
+     - 0.017
+     - 175
+     - 208
+     - -8.54
+   * - slow_hot
+     - 12
+     - 12.947
+     - 12.947
+     - 0.0003
+     - 168
+     - 193
+     - -8.25
+
+The specification's limit on the difference is 0.5 dB at every corner. The code law is a quadratic in ln I through the currents of codes 0, 5 and 15. Against the trim bench's sweep of all 16 codes on the whole macro in the same run, the model's S21 at 6.85 GHz lies within 0.031 dB at every code and corner. The model's wake-up delay is the sum of two block runs (the rail coming up far enough to release Q1's base clamp, then Q1's settling behind Rb), and it lies 20 to 40 ns short of the transistors at three corners and 61 ns long at slow_cold. The model's IIP3 comes from a two-tone of the signal-path blocks at each corner, and agrees with the macro's two-tone at typical within 0.02 dB. Its sleep current is the supply block's state before its first wake-up (0.0003 uA at typical, 0.06 uA at fast_hot), which is below the transistor figure taken 1 us after sleep entry.
+
+To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the run named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
+
+Plots
+-----
+
+The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the outputs of the run named above, at each corner's picked code.
+
+.. figure:: datasheet_s21_s11.png
+
+   S21 and S11 from 0.5 to 20 GHz, extracted, every corner. The band is shaded.
+
+.. figure:: datasheet_nf.png
+
+   Noise figure in the band, extracted, every corner.
+
+.. figure:: datasheet_stability.png
+
+   Rollett K and \|Delta\| from 0.5 to 20 GHz, extracted, every corner.
+
+.. figure:: datasheet_trim.png
+
+   S21 at 6.85 GHz against trim code, extracted, every corner. The circles mark the picked codes, and the dashed line is the trim target.
+
+.. figure:: datasheet_wake.png
+
+   Wake-up at typical and code 5, extracted: the vcc supply current and Q1's collector current after pd falls at 100 ns.
+
+The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`):
+
+.. figure:: layout_gain.png
+
+   jaslna_gain, 14020 um2.
+
+.. figure:: layout_dac.png
+
+   jaslna_dac, 2107 um2.
+
+.. figure:: layout_bias.png
+
+   jaslna_bias, 9109 um2.
+
+.. figure:: layout_decap.png
+
+   jaslna_decap, 45351 um2.

@@ -27,9 +27,9 @@ Every block is hand-written SPICE on the kit's devices. The gain stage, the trim
 
 ## Results
 
-From `make signoff` on 24 December 2026, which runs `signoff run` (signoff 1.6c) on every configuration in signoff/, at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner. signoff/jaslna.toml ends SIGNOFF OPEN with model_s21 the only open row, and every leaf configuration ends SIGNOFF PASS.
+From `make signoff` on 24 December 2026 (06:17 UTC), which runs `signoff run` (signoff 1.6c) on every configuration in signoff/, at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner. signoff/jaslna.toml and every leaf configuration end SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots.
 
-| Row | Limit | Worst (extracted core) | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
 | Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 12.98 dB | typical |
 | Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 12.93 dB | slow_hot |
@@ -49,15 +49,20 @@ From `make signoff` on 24 December 2026, which runs `signoff run` (signoff 1.6c)
 | Lowest Vce of any HBT while awake, codes 0, 5 and 15 (own row) | at least 0.4 V | 0.43 V | slow_hot |
 | Q1 current overshoot at wake-up (own row) | at most 100% | 73% | fast_hot |
 | Highest HBT base voltage in sleep | at most 0.1 V | 0.030 V | slow_hot |
+| Highest Vce of any HBT with a -6 dBm tone at 6.85 GHz (own row) | at most 1.5 V | 1.37 V | fast_hot |
+| Compression of that tone (printed) | | 14.5 dB | slow_cold |
+| Model against the extracted macro, \|S21 difference\| at 6.85 GHz | at most 0.5 dB | 0.017 dB | fast_hot |
+| Bias current step between adjacent codes, through the pins (own row) | at least 0.5 LSB | 0.84 LSB | slow_hot |
 | LU.b violations, own script, every drawn leaf | 0 | 0 | |
 | Wide-line spacing violations, own script | 0 | 0 | |
 | IIP3, two tones (printed) | | -10.5 dBm | typical |
+| Input P1dB (printed) | | -20.0 dBm | typical |
 | Stretch: S11 at most -10 dB | | -10.04 dB, met | slow_hot |
 | Stretch: NF at most 4 dB | | 3.19 dB, met | slow_hot |
 
 The trim procedure picks code 5 at typical and slow_cold, 6 at fast_hot and 12 at slow_hot. Over the 16 mismatch samples it picks 4 to 6 at typical, 4 and 5 at slow_cold, 5 and 6 at fast_hot, and 11 to 14 at slow_hot. Before trim, S21 at code 5 spreads from 12.66 to 13.38 dB over the samples at typical.
 
-The model agreement (model_s21) is not measured yet, because the model is not built. It stands in signoff/pending with everything else not yet built.
+The model's S21 comes from block runs at each corner (bench/model.tcl), never from the whole macro, and lies within 0.005 dB of the extracted macro at typical, 0.001 dB at slow_cold, 0.017 dB at fast_hot and 0.0003 dB at slow_hot. The largest RF input that the datasheet allows, -6 dBm, is set by the follower's sink, whose Vce reaches 1.37 V there at fast_hot. CI's planted faults are a sleep-sequencing slip (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count) and crossed trim-bit buffers (caught by the bias step row of the model bench).
 
 ## Drawn leaves
 
@@ -87,13 +92,15 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test
 
-`make test` runs the trim procedure's tcltest suite and the pytest checks of the measurement code and the rule script, draws the layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make test` runs the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks of the measurement code, the rule script and the plot script, and the model's Icarus testbench (`make model`). It then draws the layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
 `make -j8 crossings` runs the trim, rf and wake benches at five crossings of the specification's ranges that the locked corners leave out, from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, tclsh 8.6 and Python 3 with scikit-rf and pytest.
+The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, Icarus Verilog 13 for the model, tclsh 8.6 and Python 3 with scikit-rf, matplotlib and pytest.
 
 ## Ports
 
@@ -112,11 +119,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top level jaslna.spice; spice/dac_units.py types out the DAC's unit array and holds its placement |
-| bench/ | ngspice decks (wake, iip3 and one for each drawn leaf) and Tcl command testbenches (function, rf, trim) |
+| bench/ | ngspice decks (wake, iip3 and one for each drawn leaf), Tcl command testbenches (function, rf, trim, overdrive, model) and the tcltest cases of their measurements |
+| model/ | the real-number SystemVerilog model, its Icarus testbench and probe, and the parameter files of the four corners |
 | layout/ | the KLayout script that draws the core, the own rule script (LU.b and wide-line spacing) and the plot script |
 | trim/ | the production trim procedure and its tcltest suite |
-| measure/ | S-parameter, stability and noise-figure measurement code |
+| measure/ | S-parameter, stability and noise-figure measurement code, and the composition of the model's parameters from block two-ports |
 | signoff/ | the configurations, the locked limits (copies) and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | pytest checks, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review table, design failure notes, crossings record and layout pictures |
+| doc/ | datasheet with its plots and plot script, design review table, design failure notes, crossings record and layout pictures |

@@ -95,7 +95,7 @@ proc ::jaslna::bench::figures {text names} {
             error "figure $name is missing from the ngspice log"
         }
         set value [dict get $found $name]
-        if {![string is double -strict $value] || [catch {expr {double($value)}} number] || !(abs($number) < Inf)} {
+        if {![::jaslna::trim::Finite $value]} {
             error "figure $name is '$value', not a number"
         }
         dict set result $name $value
@@ -161,10 +161,21 @@ proc ::jaslna::bench::trim {} {
 
 proc ::jaslna::bench::numbers {what values} {
     foreach value $values {
-        if {![string is double -strict $value] || [catch {expr {double($value)}} number] || !(abs($number) < Inf)} {
+        if {![::jaslna::trim::Finite $value]} {
             error "$what: '$value' is not a finite number"
         }
     }
+}
+
+# Control lines that leave NAME_amp, the amplitude of one tone in a vector times the window,
+# by correlation with sine and cosine over whole periods of the tone.
+proc ::jaslna::bench::tone {name vector ghz from to} {
+    return [join [list \
+        "let ${name}_i = $vector * sin(2 * pi * ${ghz}e9 * time)" \
+        "let ${name}_q = $vector * cos(2 * pi * ${ghz}e9 * time)" \
+        "meas tran ${name}_i_int integ ${name}_i from=$from to=$to" \
+        "meas tran ${name}_q_int integ ${name}_q from=$from to=$to" \
+        "let ${name}_amp = sqrt(${name}_i_int^2 + ${name}_q_int^2)"] \n]
 }
 
 # The level at which a rising figure first reaches the threshold, interpolated linearly

@@ -18,17 +18,8 @@ set body [join [list \
     "set num_threads=1" \
     "save src rfout" \
     "tran 40p 570n" \
-    "let omega = 2 * pi * 6.85e9" \
-    "let out_i = v(rfout) * sin(omega * time)" \
-    "let out_q = v(rfout) * cos(omega * time)" \
-    "let src_i = v(src) * sin(omega * time)" \
-    "let src_q = v(src) * cos(omega * time)" \
-    "meas tran out_i_int integ out_i from=530n to=550n" \
-    "meas tran out_q_int integ out_q from=530n to=550n" \
-    "meas tran src_i_int integ src_i from=530n to=550n" \
-    "meas tran src_q_int integ src_q from=530n to=550n" \
-    "let out_amp = sqrt(out_i_int^2 + out_q_int^2)" \
-    "let src_amp = sqrt(src_i_int^2 + src_q_int^2)" \
+    [::jaslna::bench::tone out v(rfout) 6.85 530n 550n] \
+    [::jaslna::bench::tone src v(src) 6.85 530n 550n] \
     "let gain_db = db(2 * out_amp / src_amp)" \
     "print gain_db" \
     ".endc"] \n]

@@ -274,14 +274,9 @@ proc ::jaslna::model::two_tone {params} {
         ".control" \
         "set num_threads=1" \
         "save rfout" \
-        "tran 1p 30n 0 2p" \
-        "let omega = 2 * pi * 1e9"] \n]
+        "tran 1p 30n 0 2p"] \n]
     foreach {name ghz} {f1 6.85 f2 6.90 low 6.80 high 6.95} {
-        append body "\nlet ${name}_i = v(rfout) * sin($ghz * omega * time)"
-        append body "\nlet ${name}_q = v(rfout) * cos($ghz * omega * time)"
-        append body "\nmeas tran ${name}_i_int integ ${name}_i from=10n to=30n"
-        append body "\nmeas tran ${name}_q_int integ ${name}_q from=10n to=30n"
-        append body "\nlet ${name}_amp = sqrt(${name}_i_int^2 + ${name}_q_int^2)"
+        append body \n[::jaslna::bench::tone $name v(rfout) $ghz 10n 30n]
     }
     append body "\nlet fundamental = (f1_amp + f2_amp) / 2"
     append body "\nlet im3 = low_amp\nif high_amp > low_amp\n  let im3 = high_amp\nend"

@@ -59,16 +59,9 @@ proc ::jaslna::overdrive::run {name title code levels stop step vce} {
             "reset" \
             "save [join [expr {$vce ? $nets : {src rfout}}]]" \
             "tran $step $stop 0 $step" \
-            "let omega = 2 * pi * 6.85e9" \
-            "let out_i = v(rfout) * sin(omega * time)" \
-            "let out_q = v(rfout) * cos(omega * time)" \
-            "let src_i = v(src) * sin(omega * time)" \
-            "let src_q = v(src) * cos(omega * time)" \
-            "meas tran out_i_$index integ out_i from=$start to=$stop" \
-            "meas tran out_q_$index integ out_q from=$start to=$stop" \
-            "meas tran src_i_$index integ src_i from=$start to=$stop" \
-            "meas tran src_q_$index integ src_q from=$start to=$stop" \
-            "let gain_db_$index = db(2 * sqrt(out_i_$index^2 + out_q_$index^2) / sqrt(src_i_$index^2 + src_q_$index^2))" \
+            [::jaslna::bench::tone out_$index v(rfout) 6.85 $start $stop] \
+            [::jaslna::bench::tone src_$index v(src) 6.85 $start $stop] \
+            "let gain_db_$index = db(2 * out_${index}_amp / src_${index}_amp)" \
             "print gain_db_$index"] \n]
         lappend names gain_db_$index
 

@@ -311,7 +311,7 @@ Its behaviour is a handful of formulas in the parameters of one corner:
 - pd high gives no output and the sleep current.
 - An unknown or floating pd, or an unknown trim bit while pd is low, gives NaN at rfout and icc and an error message. A missing iref gives no output and a warning.
 
-The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone, and the wake-up of the supply and bias and of the gain stage. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both.
+The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone, and the wake-up of the supply and bias and of the gain stage. In each block run the neighbouring blocks that it leaves out are stood in for by what their own runs measured, the DAC's current as a sink into the mirror and the header as its on-resistance. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both.
 
 .. list-table:: Model against the extracted macro, same run
    :header-rows: 1

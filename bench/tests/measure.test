@@ -40,6 +40,31 @@ test crossing-lengths "levels and values of different lengths fail" -body {
     ::jaslna::bench::crossing {-24 -22 -20} {0.2 1.2} 1
 } -returnCodes error -match glob -result "crossing: 3 levels against 2 values"
 
+# TONE
+
+# Runs the correlation on a 0.3 V sine at 6.85 GHz and a 0.1 V sine at 6.90 GHz over 20 ns,
+# whole periods of both, and returns the amplitude found for each frequency asked.
+proc tone_amplitudes {args} {
+    set deck [makeFile "" tone.sp]
+    set lines [list "tone correlation" \
+        "va a mid dc 0 sin(0 0.3 6.85g 0)" "vb mid 0 dc 0 sin(0 0.1 6.90g 0)" "ra a 0 1k" \
+        ".control" "set num_threads=1" "tran 1p 30n 0 2p"]
+    foreach ghz $args {
+        set name tone[string map {. _} $ghz]
+        lappend lines [::jaslna::bench::tone $name v(a) $ghz 10n 30n] "let ${name}_v = 2 * ${name}_amp / 20n" "print ${name}_v"
+    }
+    lappend lines ".endc" ".end"
+    ::jaslna::bench::write_file $deck [join $lines \n]
+    set text [exec ngspice -b $deck 2> /dev/null]
+    set names [lmap ghz $args {string cat tone[string map {. _} $ghz] _v}]
+    set values [::jaslna::bench::figures $text $names]
+    return [lmap name $names {format %.3f [dict get $values $name]}]
+}
+
+test tone-known "each tone's amplitude is found and the other tone is rejected" -body {
+    tone_amplitudes 6.85 6.90 6.95
+} -result {0.300 0.100 0.000}
+
 # SMALLEST STEP
 
 test step-even "an even law gives steps of one LSB" -body {

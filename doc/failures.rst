@@ -70,6 +70,6 @@ Input match lost after extraction
 Collector swing at the largest input
 ------------------------------------
 
-- Failed: with a 6.85 GHz tone of 0 dBm available at the trimmed code, Q2's Vce reached 1.57 V and Q4's 1.54 V at fast_hot. At -5 dBm Q4 still reached 1.46 V there, 40 mV short of the limit, while every other corner stayed below 1.27 V.
+- Failed: in overdrive bench runs on the extracted core, with a 6.85 GHz tone of 0 dBm available at the trimmed code, Q2's Vce reached 1.57 V and Q4's 1.54 V at fast_hot. At -5 dBm Q4 still reached 1.46 V there, 40 mV short of the limit, while every other corner stayed below 1.27 V.
 - Cause: the cascode collector and the follower's emitter swing with the output, and Q4's Vce (e3 less e4) follows the follower's swing. At fast_hot it rises by about 80 mV a dB of input above -6 dBm.
 - Fix: the datasheet allows at most -6 dBm at the input, where the highest Vce is 1.37 V (Q4, fast_hot), and the overdrive bench holds every HBT under 1.5 V at that level at every corner.

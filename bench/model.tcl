@@ -67,6 +67,11 @@ proc ::jaslna::model::gain_fixture {} {
         [top xlp cw_col cw_tap]] \n]
 }
 
+# Control lines that set one sweep point's parameters.
+proc ::jaslna::model::alter {sweep} {
+    return [join [lmap {key value} $sweep {string cat "\nalterparam " $key = $value}] ""]
+}
+
 # Two AC runs with a 1 A current into one port and then the other give the Z-parameters.
 # Ports without a DC path of their own get 1 Tohm to ground.
 proc ::jaslna::model::zparameters {name title fixture port1 port2 params {sweeps {{}}}} {
@@ -85,9 +90,7 @@ proc ::jaslna::model::zparameters {name title fixture port1 port2 params {sweeps
         set pair {}
         foreach drive {1 2} {
             set file [path ${name}_${index}_$drive.txt]
-            foreach {key value} $sweep {
-                append body "\nalterparam $key=$value"
-            }
+            append body [alter $sweep]
             append body "\nalterparam drive1=[expr {$drive == 1}]\nalterparam drive2=[expr {$drive == 2}]"
             append body "\nreset\nac $band\nwrdata $file v($port1) v($port2)"
             lappend pair $file
@@ -97,33 +100,33 @@ proc ::jaslna::model::zparameters {name title fixture port1 port2 params {sweeps
     }
     append body "\n.endc"
     ::jaslna::bench::simulate $name $title $body 0
-    foreach pair $files {
-        foreach file $pair {
-            if {![file exists $file]} {
-                error "$name wrote no $file"
-            }
-        }
-    }
     return $files
 }
 
+# Pins, sleep logic, supply block, DAC and mirror, with the DAC's outputs on the given nodes.
+# The rail is loaded as the awake amplifier loads it.
+proc ::jaslna::model::supply_fixture {dac_out dac_fix} {
+    variable rail_load
+    return [join [list \
+        "xsleep vcc 0 vcc_rf iref pd trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake jaslna_sleep" \
+        "xsupply vcc 0 vcc_rf wake nref clamp_base jaslna_supply" \
+        "xdecap vcc_rf 0 jaslna_decap" \
+        "rrail vcc_rf 0 $rail_load" \
+        "xdac nref $dac_out $dac_fix t3 t2 t1 t0 0 jaslna_dac" \
+        "xbias vcc 0 pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias" \
+        [top cw_pdac cw_pfix cw_nref cw_vbias cw_vb2 cw_vb3]] \n]
+}
+
 # BIAS CURRENT AT EVERY CODE
-# Pins, sleep logic, DAC and mirror with the supply block, the DAC's output taken through
-# a probe into the mirror. The rail is loaded as the awake amplifier loads it.
+# The DAC's outputs are taken through probes into the mirror.
 proc ::jaslna::model::bias_codes {} {
     variable rail_load
     variable nominal_code
     set body [join [list \
         [::jaslna::bench::pd_low] \
-        "xsleep vcc 0 vcc_rf iref pd trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake jaslna_sleep" \
-        "xsupply vcc 0 vcc_rf wake nref clamp_base jaslna_supply" \
-        "xdecap vcc_rf 0 jaslna_decap" \
-        "rrail vcc_rf 0 $rail_load" \
-        "xdac nref dac_out dac_fix t3 t2 t1 t0 0 jaslna_dac" \
+        [supply_fixture dac_out dac_fix] \
         "vprobe_dac pdac dac_out 0" \
         "vprobe_fix pfix dac_fix 0" \
-        "xbias vcc 0 pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias" \
-        [top cw_pdac cw_pfix cw_nref cw_vbias cw_vb2 cw_vb3] \
         ".param code=$nominal_code" \
         ".control" \
         "set num_threads=1"] \n]
@@ -157,13 +160,7 @@ proc ::jaslna::model::supply_wake {} {
     set body [join [list \
         "vpd pdsrc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)" \
         "rpd pdsrc pd 1k" \
-        "xsleep vcc 0 vcc_rf iref pd trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake jaslna_sleep" \
-        "xsupply vcc 0 vcc_rf wake nref clamp_base jaslna_supply" \
-        "xdecap vcc_rf 0 jaslna_decap" \
-        "rrail vcc_rf 0 $rail_load" \
-        "xdac nref pdac pfix t3 t2 t1 t0 0 jaslna_dac" \
-        "xbias vcc 0 pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias" \
-        [top cw_pdac cw_pfix cw_nref cw_vbias cw_vb2 cw_vb3] \
+        [supply_fixture pdac pfix] \
         ".param code=$nominal_code" \
         ".control" \
         "set num_threads=1" \
@@ -213,9 +210,7 @@ proc ::jaslna::model::rail_current {name fixture params {sweeps {{}}}} {
     set names {}
     set index 0
     foreach sweep $sweeps {
-        foreach {key value} $sweep {
-            append body "\nalterparam $key=$value"
-        }
+        append body [alter $sweep]
         append body "\nreset\nop\nlet v_rail_$index = v(vcc_rf)\nprint v_rail_$index"
         lappend names v_rail_$index
         incr index
@@ -253,9 +248,7 @@ proc ::jaslna::model::noise {params sweeps} {
     set index 0
     foreach sweep $sweeps {
         set file [path noise_$index.txt]
-        foreach {key value} $sweep {
-            append body "\nalterparam $key=$value"
-        }
+        append body [alter $sweep]
         append body "\nreset\nnoise v(rfout) vsrc $band\nsetplot noise[expr {2 * $index + 1}]\nwrdata $file inoise_spectrum"
         lappend files $file
         incr index
@@ -287,7 +280,6 @@ proc ::jaslna::model::two_tone {params} {
 }
 
 # MODEL PARAMETERS FROM THE BLOCK RUNS
-set vdd [::jaslna::bench::env SIGNOFF_VDD]
 set temp [::jaslna::bench::env SIGNOFF_TEMP]
 set corner [::jaslna::bench::env SIGNOFF_CORNER]
 set nominal $::jaslna::model::nominal_code

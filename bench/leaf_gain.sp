@@ -12,9 +12,9 @@ lin pad lin_mid {lin}
 rlin lin_mid gin {2*3.14159265*f0*lin/q}
 cw_gin gin 0 30f                                 ; pad side of Lin to Cin, as at the top level
 
-xdut gin col 0 vbias vb2 0 0 jaslna_gain
+xdut gin col 0 vbias vb2 0 0 0 jaslna_gain
 
-* LOAD, jaslna_load and Lp to the rail
+* LOAD, the full band's 32 ohm of jaslna_load and Lp to the rail
 xrl tap col 0 rppd w=10u l=0.96u b=0
 lp tap lp_mid {lp}
 rlp lp_mid vcc_rf {2*3.14159265*f0*lp/q}

@@ -221,10 +221,13 @@ def draw_gain(cell):
 
     # INPUT AND FEEDBACK CAPACITORS
     # Both bottom plates are the base node: nothing of Metal1 to Metal4 runs under them.
+    # Cin stands on the bottom ring's margin and grows upwards, so the clamps keep their place.
+    clamp_y = -26.5
+    bottom = clamp_y - 2.5
     cf_w, cf_l = microns(size["xcf"]["w"]), microns(size["xcf"]["l"])
     cin_w, cin_l = microns(size["xcin"]["w"]), microns(size["xcin"]["l"])
     cf_x, cf_y = array_left - 7.65 - cf_w, 1.0 - cf_l / 2
-    cin_x, cin_y = cf_x - 2.0 - cin_w, 1.0 - cin_l / 2
+    cin_x, cin_y = cf_x - 2.0 - cin_w, bottom + 4.0
     place(cell, "cmim", cin_x, cin_y, w=size["xcin"]["w"], l=size["xcin"]["l"])
     place(cell, "cmim", cf_x, cf_y, w=size["xcf"]["w"], l=size["xcf"]["l"])
     strap(cell, "Metal5", cin_x + cin_w, cf_y, cf_x, cf_y + cf_l)
@@ -242,13 +245,47 @@ def draw_gain(cell):
     pad = strap(cell, "Metal1", rb_low.left - 0.3, rb_low.top - 2.0, rb_low.right + 0.3, rb_low.top)
     label(cell, "Metal1", pad.center().x, pad.bottom + 0.5, "vbias")
 
-    # FEEDBACK, Rf from the collector bus to Cf's top plate
-    rf = place(cell, "rppd", channel - 1.0, 5.5, w=size["xrf"]["w"], l=size["xrf"]["l"], b="0")
-    rf_low, rf_high = shapes_of(cell, rf, 8)
-    strap(cell, "Metal1", rf_high.left, rf_high.bottom, rf_high.right, col_low + 0.1)
-    via_stack(cell, "Metal1", "TopMetal1", channel - 1.0, 2.0, channel + 1.0, 4.0)
-    strap(cell, "Metal1", rf_low.left, 3.9, rf_low.right, rf_low.top)
-    strap(cell, "TopMetal1", cf_x + cf_w - 1.0, 2.0, channel + 1.0, 4.0)
+    # FEEDBACK, Rfa and the switched Rfb over the left end of the collector bus
+    # The switch's drains drop straight onto the bus and Rfb stands between its sources and fb,
+    # so none of the switch's capacitance reaches Cf's top plate.
+    rfa_size, rfb_size, switch = size["xrfa"], size["xrfb"], size["xmsf"]
+    rfa_x = channel - 1.0
+    rfb_x = rfa_x + microns(rfa_size["w"]) + 1.0
+    pmos_x = rfb_x + microns(rfb_size["w"]) + 0.7 + 0.62     # the well 0.7 um clear of Rfb
+    pmos = place(cell, "pmosHV", pmos_x, q2[0].dbbox().top + 1.2,
+                 w=switch["w"], l=switch["l"], ng=switch["ng"])
+    activ = shapes_of(cell, pmos, 1)[0]
+    stripes = shapes_of(cell, pmos, 8)
+    for drain in stripes[1::2]:
+        strap(cell, "Metal1", drain.left, col_high - 0.2, drain.right, drain.bottom)
+    gate = gate_bar(cell, pmos)
+    label(cell, "Metal1", gate.center().x, gate.center().y, "rf_gate")
+
+    # Rfb from the sources, Rfa from the bus, both ending at one fb strap
+    # The kit's rppd centres each contact 0.28 um beyond the body.
+    fsw_y = activ.bottom + 0.35
+    rfb = place(cell, "rppd", rfb_x, fsw_y + 0.28, w=rfb_size["w"], l=rfb_size["l"], b="0")
+    rfb_low, rfb_high = shapes_of(cell, rfb, 8)
+    rfa = place(cell, "rppd", rfa_x, rfb_high.center().y - 0.28 - microns(rfa_size["l"]),
+                w=rfa_size["w"], l=rfa_size["l"], b="0")
+    rfa_low, rfa_high = shapes_of(cell, rfa, 8)
+    strap(cell, "Metal1", rfa_low.left, rfa_low.center().y, rfa_low.right, col_low + 0.1)
+    for source in stripes[::2] + [rfb_low]:
+        via(cell, "Metal1", "Metal2", source.center().x, fsw_y)
+    strap(cell, "Metal2", rfb_low.left, fsw_y - 0.15, stripes[-1].center().x + VIA_PAD / 2,
+          fsw_y + 0.15)
+    fb = strap(cell, "Metal1", rfa_high.left, rfa_high.bottom, rfb_high.right, rfa_high.top)
+    via_stack(cell, "Metal1", "TopMetal1", rfa_x, fb.bottom, rfa_x + 2.0, fb.bottom + 2.0)
+    strap(cell, "TopMetal1", cf_x + cf_w - 1.0, fb.bottom, rfa_x + 2.0, fb.bottom + 2.0)
+
+    # Switch well, tied to col at its right
+    tie = place(cell, "ntap1", activ.right + TIE_GAP, activ.bottom, w="1u",
+                l=f"{activ.height():g}u")
+    tie_activ, tie_metal = shapes_of(cell, tie, 1)[0], shapes_of(cell, tie, 8)[0]
+    strap(cell, "Metal1", tie_metal.left, col_high - 0.2, tie_metal.right, tie_metal.bottom)
+    well = pya.DBox(activ.left, activ.bottom, tie_activ.right, activ.top).enlarged(0.62, 0.62)
+    cover(cell, NWELL, well)
+    cover(cell, THICK_OXIDE, well)
 
     # CASCODE BASE, Rd and Cd on the right
     cd_x = stack_left + 4.0
@@ -264,21 +301,19 @@ def draw_gain(cell):
     label(cell, "Metal1", pad.center().x, pad.top - 0.4, "vb2")
 
     # SLEEP CLAMPS, near the bottom ring and over 20 um from the npn13G2 rings
-    clamp_y = -26.5
     for name, x, node_top, gate_name in (("xmc1", channel, base_low + 1.0, "clamp_q1"),
                                          ("xmc2", stack_left + 0.5, cbase_low, "clamp_cascode")):
         mos = place(cell, "nmosHV", x, clamp_y, w=size[name]["w"], l=size[name]["l"], ng="1")
         drain, source = shapes_of(cell, mos, 8)
         wide = via_stack(cell, "Metal1", "Metal2", x - 0.6, drain.bottom, drain.right, drain.top)
         strap(cell, "Metal2", wide.left, wide.bottom, wide.left + 0.7, node_top)
-        strap(cell, "Metal1", source.left, clamp_y - 2.5, source.right + 0.54, source.top)
+        strap(cell, "Metal1", source.left, bottom, source.right + 0.54, source.top)
         gate = gate_contact(cell, mos)[0]
         pad = strap(cell, "Metal1", gate.left - 0.04, gate.top, gate.left + 0.96, gate.top + 1.0)
         label(cell, "Metal1", pad.center().x, pad.center().y, gate_name)
 
     # SUBSTRATE TIES AND VSS
-    left, bottom = cin_x - 4.0, clamp_y - 2.5
-    right, top = cd_x + cd_w + 4.0, cin_y + cin_l + 4.0
+    left, right, top = cin_x - 4.0, cd_x + cd_w + 4.0, cin_y + cin_l + 4.0
     tie_ring(cell, left, bottom, right, top)
     strap(cell, "Metal1", middle - 4.0, bottom, middle + 4.0, vss_low)
     strap(cell, "Metal5", cd_x + cd_w, cf_y - 0.6, right, cf_y + cd_l + 0.6)

@@ -8,18 +8,18 @@
 .include jaslna_supply.spice
 .include jaslna_decap.spice
 
-.subckt jaslna rfin rfout vcc vss iref pd trim3 trim2 trim1 trim0
+.subckt jaslna rfin rfout vcc vss iref pd lowband trim3 trim2 trim1 trim0
 * INDUCTORS
 xlin rfin gin jaslna_inductor l=0.4n q=10 f0=6.85g
 xlp tap vcc_rf jaslna_inductor l=0.15n q=10 f0=6.85g         ; less peaking keeps Rin up at 10.6 GHz
 
 * BLOCKS
-xgain gin col vss vbias vb2 clamp_q1 clamp_cascode jaslna_gain
-xload col tap vss jaslna_load
+xgain gin col vss vbias vb2 clamp_q1 clamp_cascode rf_gate jaslna_gain
+xload col tap vss rl_gate jaslna_load
 xbuf col rfout vcc_rf vss vb3 jaslna_buffer
 xdac nref pdac pfix t3 t2 t1 t0 vss jaslna_dac
 xbias vcc vss pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias
-xsleep vcc vss vcc_rf iref pd trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake jaslna_sleep
+xsleep vcc vss vcc_rf iref pd lowband trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake rl_gate rf_gate jaslna_sleep
 xsupply vcc vss vcc_rf wake nref clamp_base jaslna_supply
 xdecap vcc_rf vss jaslna_decap
 

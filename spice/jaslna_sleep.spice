@@ -1,4 +1,4 @@
-.subckt jaslna_sleep vcc vss vcc_rf iref pd trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake
+.subckt jaslna_sleep vcc vss vcc_rf iref pd lowband trim3 trim2 trim1 trim0 t3 t2 t1 t0 nref clamp_q1 clamp_base clamp_cascode on_late wake rl_gate rf_gate
 * PD BUFFER
 xmpd1n pdb pd vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd1p pdb pd vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -63,4 +63,14 @@ xmt3an t3b trim3 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps
 xmt3ap t3b trim3 vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmt3bn t3 t3b vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmt3bp t3 t3b vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* GAIN SETTING DRIVE
+* Both switch gates go to vcc in the low band, which opens RLb and Rfb. Each gate has its own
+* inverter, so neither gate's edge is slowed by the other's load.
+xmlban lowbandb lowband vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmlbap lowbandb lowband vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrlgn rl_gate lowbandb vss vss sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.6 pF of RL switch gate in about 2 ns
+xmrlgp rl_gate lowbandb vcc vcc sg13_hv_pmos w=8u l=0.45u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmrfgn rf_gate lowbandb vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrfgp rf_gate lowbandb vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends jaslna_sleep

@@ -2,7 +2,8 @@ package require Tcl 8.6
 package provide jaslna_trim 1.0
 
 namespace eval ::jaslna::trim {
-    variable target_db 12.99      ;# S21 at 6.85 GHz, typical corner, code 5
+    variable target_db 12.79      ;# S21 at 6.85 GHz, typical corner, code 5
+    variable low_target_db 16.55  ;# S21 at 4 GHz, typical corner, code 5, low-band setting
     variable nominal_code 5
     variable limit_db 1.0
 
@@ -14,7 +15,11 @@ namespace eval ::jaslna::trim {
 
     variable code_count 16
 
-    namespace export pick run
+    # Gain settings
+    variable settings {full low}
+    variable frequencies {full 6.85e9 low 4e9}
+
+    namespace export frequency pick run run_settings
 }
 
 # NUMBER CHECKS
@@ -52,6 +57,30 @@ proc ::jaslna::trim::Problem {value} {
         return "measurement returned '$value', not a plain decimal number in dB"
     }
     return ""
+}
+
+# SETTINGS
+
+proc ::jaslna::trim::CheckSetting {setting prefix} {
+    variable settings
+    if {$setting ni $settings} {
+        Fail USAGE "${prefix}unknown setting '$setting', expected [join $settings " or "]"
+    }
+}
+
+proc ::jaslna::trim::frequency {setting} {
+    variable frequencies
+    CheckSetting $setting ""
+    return [dict get $frequencies $setting]
+}
+
+proc ::jaslna::trim::Target {setting} {
+    variable target_db
+    variable low_target_db
+    if {$setting eq "low"} {
+        return $low_target_db
+    }
+    return $target_db
 }
 
 # CODE SELECTION
@@ -101,21 +130,35 @@ proc ::jaslna::trim::pick {table} {
 
 # PRODUCTION RUN
 
+# The record is whitespace separated, so the part name must be one word.
+proc ::jaslna::trim::CheckPart {part} {
+    if {$part eq "" || [regexp {\s} $part]} {
+        Fail USAGE "part '$part': name must be one word without whitespace"
+    }
+}
+
+proc ::jaslna::trim::Record {path line} {
+    set channel [open $path a]
+    try {
+        puts $channel $line
+    } finally {
+        close $channel
+    }
+}
+
 proc ::jaslna::trim::run {part measure args} {
-    variable target_db
     variable nominal_code
     variable limit_db
     variable tolerance_db
     variable code_count
 
-    # The record is whitespace separated, so the part name must be one word.
-    if {$part eq "" || [regexp {\s} $part]} {
-        Fail USAGE "part '$part': name must be one word without whitespace"
-    }
+    CheckPart $part
 
     # Options
-    set target $target_db
+    set setting full
+    set target ""
     set record ""
+    set label "part $part"
     if {[llength $args] % 2} {
         Fail USAGE "part $part: option '[lindex $args end]' has no value"
     }
@@ -124,6 +167,11 @@ proc ::jaslna::trim::run {part measure args} {
             -record {
                 set record $value
             }
+            -setting {
+                CheckSetting $value "part $part: "
+                set setting $value
+                set label "part $part $value band"
+            }
             -target {
                 if {![Finite $value]} {
                     Fail USAGE "part $part: target '$value' is not a finite number in dB"
@@ -131,26 +179,29 @@ proc ::jaslna::trim::run {part measure args} {
                 set target $value
             }
             default {
-                Fail USAGE "part $part: unknown option '$option', expected -record or -target"
+                Fail USAGE "part $part: unknown option '$option', expected -record, -setting or -target"
             }
         }
+    }
+    if {$target eq ""} {
+        set target [Target $setting]
     }
 
     # Measure every code
     set table [dict create]
     for {set code 0} {$code < $code_count} {incr code} {
         if {[catch {uplevel #0 [linsert $measure end $code]} value]} {
-            Fail MEASURE "part $part code $code: measurement failed: $value"
+            Fail MEASURE "$label code $code: measurement failed: $value"
         }
         set problem [Problem $value]
         if {$problem ne ""} {
-            Fail MEASURE "part $part code $code: $problem"
+            Fail MEASURE "$label code $code: $problem"
         }
         dict set table $code $value
     }
 
     # Select and judge
-    set best [Nearest $table $target "part $part "]
+    set best [Nearest $table $target "$label "]
     set s21 [expr {double([dict get $table $best])}]
     set nominal_s21 [expr {double([dict get $table $nominal_code])}]
     set offset [expr {$s21 - $target}]
@@ -161,6 +212,7 @@ proc ::jaslna::trim::run {part measure args} {
     }
     set result [dict create \
         part $part \
+        setting $setting \
         code $best \
         s21_db $s21 \
         nominal_s21_db $nominal_s21 \
@@ -170,13 +222,54 @@ proc ::jaslna::trim::run {part measure args} {
 
     # Record
     if {$record ne ""} {
-        set line [format "%s %d %.3f %.3f %s" $part $best $s21 $nominal_s21 $status]
-        set channel [open $record a]
-        try {
-            puts $channel $line
-        } finally {
-            close $channel
+        Record $record [format "%s %d %.3f %.3f %s" $part $best $s21 $nominal_s21 $status]
+    }
+
+    return $result
+}
+
+# Trims the full band and then the low band, and records both codes on one line.
+# measure is called with the setting and then the code.
+proc ::jaslna::trim::run_settings {part measure args} {
+    CheckPart $part
+
+    # Options
+    set record ""
+    if {[llength $args] % 2} {
+        Fail USAGE "part $part: option '[lindex $args end]' has no value"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -record {
+                set record $value
+            }
+            default {
+                Fail USAGE "part $part: unknown option '$option', expected -record"
+            }
         }
+    }
+
+    # Trim each setting
+    set status trimmed
+    set result [dict create]
+    foreach setting {full low} {
+        set trim [run $part [linsert $measure end $setting] -setting $setting]
+        if {[dict get $trim status] eq "rejected"} {
+            set status rejected
+        }
+        dict set result $setting $trim
+    }
+    dict set result status $status
+
+    # Record
+    if {$record ne ""} {
+        set line $part
+        foreach setting {full low} {
+            set trim [dict get $result $setting]
+            append line [format " %d %.3f %.3f" [dict get $trim code] \
+                [dict get $trim s21_db] [dict get $trim nominal_s21_db]]
+        }
+        Record $record "$line $status"
     }
 
     return $result

@@ -22,6 +22,11 @@ set low {
      8  8.50   9  8.80  10  9.10  11  9.40  12  9.70  13 10.00  14 10.20  15 10.40
 }
 
+set lowband {
+     0 16.02   1 16.51   2 16.97   3 17.40   4 17.80   5 18.17   6 18.51   7 18.82
+     8 19.10   9 19.35  10 19.57  11 19.76  12 19.92  13 20.05  14 20.15  15 20.22
+}
+
 # HELPERS
 
 # Every code reads 20 dB except the ones given.
@@ -51,6 +56,15 @@ proc broken {bad_code code} {
     return 11.5
 }
 
+# Reads the full band from one table and the low band from the other.
+proc banded {full_table low_table setting code} {
+    switch -- $setting {
+        full {return [dict get $full_table $code]}
+        low {return [dict get $low_table $code]}
+    }
+    error "no such setting '$setting'"
+}
+
 proc scratch {} {
     close [file tempfile path jaslna_trim]
     return $path
@@ -64,6 +78,7 @@ proc slurp {path} {
 }
 
 set keep_target $::jaslna::trim::target_db
+set keep_low_target $::jaslna::trim::low_target_db
 
 # PICK
 
@@ -146,7 +161,7 @@ test run-known-table {result of a normal part} -body {
         [near [dict get $result nominal_s21_db] 10.43] \
         [near [dict get $result error_db] 0.13] \
         [near [dict get $result nominal_error_db] -1.47]
-} -result {{code error_db nominal_error_db nominal_s21_db part s21_db status} P1 9 trimmed 1 1 1 1}
+} -result {{code error_db nominal_error_db nominal_s21_db part s21_db setting status} P1 9 trimmed 1 1 1 1}
 
 test run-both-orders {rising and falling parts each pick their own code} -body {
     list \
@@ -260,7 +275,7 @@ test record-appends {a second part is appended below the first} -setup {
 
 test option-unknown {an unknown option is refused} -body {
     ::jaslna::trim::run P1 [list dict get $rising] -limit 2
-} -returnCodes error -result {part P1: unknown option '-limit', expected -record or -target}
+} -returnCodes error -result {part P1: unknown option '-limit', expected -record, -setting or -target}
 
 test option-target {a target that is not a number is refused} -body {
     ::jaslna::trim::run P1 [list dict get $rising] -target nan
@@ -268,6 +283,153 @@ test option-target {a target that is not a number is refused} -body {
 
 test part-name {a part name with a space is refused} -body {
     ::jaslna::trim::run {P 1} [list dict get $rising]
+} -returnCodes error -result {part 'P 1': name must be one word without whitespace}
+
+# SETTINGS
+
+test setting-default {without -setting the full band is trimmed} -body {
+    dict get [::jaslna::trim::run P1 [list dict get $rising] -target 11.9] setting
+} -result full
+
+test setting-low-target {the low band is trimmed against its own target} -setup {
+    set ::jaslna::trim::low_target_db 17.3
+} -body {
+    set result [::jaslna::trim::run P1 [list dict get $lowband] -setting low]
+    list [dict get $result setting] [dict get $result code] [dict get $result status] \
+        [near [dict get $result error_db] 0.1] \
+        [near [dict get $result nominal_s21_db] 18.17]
+} -cleanup {
+    set ::jaslna::trim::low_target_db $keep_low_target
+} -result {low 3 trimmed 1 1}
+
+test setting-low-explicit-target {-target overrides the low band target} -body {
+    dict get [::jaslna::trim::run P1 [list dict get $lowband] -setting low -target 19.0] code
+} -result 8
+
+test setting-low-record {a low band run records in the usual format} -setup {
+    set ::jaslna::trim::low_target_db 17.3
+    set path [scratch]
+} -body {
+    ::jaslna::trim::run P1 [list dict get $lowband] -setting low -record $path
+    split [slurp $path] \n
+} -cleanup {
+    set ::jaslna::trim::low_target_db $keep_low_target
+    file delete $path
+} -result {{P1 3 17.400 18.170 trimmed} {}}
+
+test setting-unknown {an unknown setting is refused} -body {
+    ::jaslna::trim::run P1 [list dict get $rising] -setting mid
+} -returnCodes error -errorCode {JASLNA TRIM USAGE} \
+    -result {part P1: unknown setting 'mid', expected full or low}
+
+test setting-frequencies {each setting has its own frequency} -body {
+    list [::jaslna::trim::frequency full] [::jaslna::trim::frequency low] \
+        [dict get $::jaslna::trim::frequencies low]
+} -result {6.85e9 4e9 4e9}
+
+test setting-frequency-unknown {the frequency of an unknown setting is refused} -body {
+    ::jaslna::trim::frequency high
+} -returnCodes error -errorCode {JASLNA TRIM USAGE} \
+    -result {unknown setting 'high', expected full or low}
+
+test setting-low-failure-named {a failed low band reading names the band} -body {
+    ::jaslna::trim::run P7 [list faulty $lowband 4 ""] -setting low
+} -returnCodes error -errorCode {JASLNA TRIM MEASURE} \
+    -result {part P7 low band code 4: measurement returned an empty result}
+
+# BOTH SETTINGS
+
+# Swapped settings would pick code 0 for the full band and code 15 for the
+# low band, and reject both.
+test settings-own-codes {each setting picks its own code from its own table} -setup {
+    set ::jaslna::trim::target_db 11.9
+    set ::jaslna::trim::low_target_db 17.3
+} -body {
+    set result [::jaslna::trim::run_settings P1 [list banded $rising $lowband]]
+    list [lsort [dict keys $result]] [dict get $result status] \
+        [dict get $result full setting] [dict get $result full code] \
+        [dict get $result full status] \
+        [dict get $result low setting] [dict get $result low code] \
+        [dict get $result low status]
+} -cleanup {
+    set ::jaslna::trim::target_db $keep_target
+    set ::jaslna::trim::low_target_db $keep_low_target
+} -result {{full low status} trimmed full 9 trimmed low 3 trimmed}
+
+test settings-record {the record line holds the full band code and then the low band code} -setup {
+    set ::jaslna::trim::target_db 11.9
+    set ::jaslna::trim::low_target_db 17.3
+    set path [scratch]
+} -body {
+    ::jaslna::trim::run_settings P1 [list banded $rising $lowband] -record $path
+    ::jaslna::trim::run_settings P2 [list banded $falling $lowband] -record $path
+    split [slurp $path] \n
+} -cleanup {
+    set ::jaslna::trim::target_db $keep_target
+    set ::jaslna::trim::low_target_db $keep_low_target
+    file delete $path
+} -result {{P1 9 12.030 10.430 3 17.400 18.170 trimmed} {P2 6 12.030 12.380 3 17.400 18.170 trimmed} {}}
+
+test settings-rejected-low {a part rejected in the low band only is rejected} -setup {
+    set ::jaslna::trim::target_db 11.9
+    set ::jaslna::trim::low_target_db 17.3
+    set path [scratch]
+} -body {
+    set result [::jaslna::trim::run_settings P3 [list banded $rising $low] -record $path]
+    list [dict get $result status] [dict get $result full status] \
+        [dict get $result low status] [split [slurp $path] \n]
+} -cleanup {
+    set ::jaslna::trim::target_db $keep_target
+    set ::jaslna::trim::low_target_db $keep_low_target
+    file delete $path
+} -result {rejected trimmed rejected {{P3 9 12.030 10.430 15 10.400 7.600 rejected} {}}}
+
+test settings-rejected-full {a part rejected in the full band only is rejected} -setup {
+    set ::jaslna::trim::target_db 11.5
+    set ::jaslna::trim::low_target_db 17.3
+} -body {
+    set result [::jaslna::trim::run_settings P3 [list banded $low $lowband]]
+    list [dict get $result status] [dict get $result full status] \
+        [dict get $result low status]
+} -cleanup {
+    set ::jaslna::trim::target_db $keep_target
+    set ::jaslna::trim::low_target_db $keep_low_target
+} -result {rejected rejected trimmed}
+
+test settings-low-throws {a failed low band measurement fails the part and records nothing} -setup {
+    set path [scratch]
+} -body {
+    set code [catch {
+        ::jaslna::trim::run_settings P7 [list banded $rising [dict remove $lowband 7]] -record $path
+    } message options]
+    list $code [dict get $options -errorcode] $message [file size $path]
+} -cleanup {
+    file delete $path
+} -result {1 {JASLNA TRIM MEASURE} {part P7 low band code 7: measurement failed: key "7" not known in dictionary} 0}
+
+test settings-low-garbled {a garbled low band reading fails the part} -setup {
+    set path [scratch]
+} -body {
+    set code [catch {
+        ::jaslna::trim::run_settings P8 [list banded $rising [dict replace $lowband 5 17.x]] -record $path
+    } message options]
+    list $code [dict get $options -errorcode] $message [file size $path]
+} -cleanup {
+    file delete $path
+} -result {1 {JASLNA TRIM MEASURE} {part P8 low band code 5: measurement returned '17.x', not a number in dB} 0}
+
+test settings-full-garbled {a garbled full band reading fails the part} -body {
+    ::jaslna::trim::run_settings P8 [list banded [dict replace $rising 12 nan] $lowband]
+} -returnCodes error -errorCode {JASLNA TRIM MEASURE} \
+    -result {part P8 full band code 12: measurement returned 'nan', not a finite number in dB}
+
+test settings-option-unknown {run_settings refuses an unknown option} -body {
+    ::jaslna::trim::run_settings P1 [list banded $rising $lowband] -target 11.9
+} -returnCodes error -errorCode {JASLNA TRIM USAGE} \
+    -result {part P1: unknown option '-target', expected -record}
+
+test settings-part-name {run_settings refuses a part name with a space} -body {
+    ::jaslna::trim::run_settings {P 1} [list banded $rising $lowband]
 } -returnCodes error -result {part 'P 1': name must be one word without whitespace}
 
 cleanupTests

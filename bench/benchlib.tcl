@@ -2,7 +2,13 @@ package require Tcl 8.6
 
 namespace eval ::jaslna::bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable f_trim 6.85e9
+
+    # Every HBT, and the nets at its terminals
+    variable vce_devices {q1 q2 q3 q4 qb qd2 qd3}
+    variable vce_nets {
+        xdut.vcc_rf xdut.col xdut.xgain.q1c xdut.xbuf.e3 xdut.xbuf.e4
+        xdut.vbias xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.e3r
+    }
 }
 
 source [file join $::jaslna::bench::root trim jaslna_trim.tcl]
@@ -13,6 +19,29 @@ proc ::jaslna::bench::env {name} {
         error "$name is not set: run this bench through signoff"
     }
     return $::env($name)
+}
+
+# GAIN SETTING
+# A row taken at lowband=1 makes signoff set the parameter in the header and in SIGNOFF_LOWBAND.
+# Without it the macro runs in the full band, and the decks set lowband=0 themselves.
+proc ::jaslna::bench::lowband {} {
+    if {![info exists ::env(SIGNOFF_LOWBAND)] || $::env(SIGNOFF_LOWBAND) eq ""} {
+        return 0
+    }
+    set value $::env(SIGNOFF_LOWBAND)
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "SIGNOFF_LOWBAND is '$value', not 0 or 1"
+    }
+    return [expr {int($value)}]
+}
+
+proc ::jaslna::bench::setting {} {
+    return [expr {[lowband] ? "low" : "full"}]
+}
+
+# The frequency at which the setting is trimmed and judged: 6.85 GHz full band, 4 GHz low band.
+proc ::jaslna::bench::carrier {} {
+    return [::jaslna::trim::frequency [setting]]
 }
 
 proc ::jaslna::bench::read_file {path} {
@@ -53,6 +82,9 @@ proc ::jaslna::bench::netlist {{sources 1}} {
     }
     if {$sources} {
         lappend lines ".include \"[file join $root bench sources.spice]\""
+    }
+    if {![info exists ::env(SIGNOFF_LOWBAND)] || $::env(SIGNOFF_LOWBAND) eq ""} {
+        lappend lines ".param lowband=0"
     }
     return [join $lines \n]
 }
@@ -117,47 +149,75 @@ proc ::jaslna::bench::rf_drive {{load_options ""}} {
         "rsrc src rfin 50" \
         [string trimright "rload rfout 0 50 $load_options"] \
         "cload rfout 0 150f" \
-        "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna"] \n]
+        [dut]] \n]
+}
+
+proc ::jaslna::bench::dut {} {
+    return "xdut rfin rfout vcc 0 iref pd lowband trim3 trim2 trim1 trim0 jaslna"
 }
 
 # TRIM SWEEP
-# All 16 codes run in one ngspice session with alterparam, so a mismatch sample keeps its draw.
-proc ::jaslna::bench::trim_table {} {
-    variable f_trim
+# All 16 codes of every setting run in one ngspice session with alterparam, so a mismatch
+# sample keeps its draw. Returns a dict of setting to a dict of code to S21 in dB.
+proc ::jaslna::bench::trim_tables {settings} {
     set body [rf_drive]
     append body "\n.param code=5\n.control\nset num_threads=1\n"
-    for {set code 0} {$code < 16} {incr code} {
-        append body "alterparam code=$code\nreset\nac lin 1 $f_trim $f_trim\n"
-        append body "let s21_db_$code = db(2*v(rfout)/v(src))\nprint s21_db_$code\n"
+    set names {}
+    foreach setting $settings {
+        set frequency [::jaslna::trim::frequency $setting]
+        append body "alterparam lowband=[expr {$setting eq "low"}]\n"
+        for {set code 0} {$code < 16} {incr code} {
+            append body "alterparam code=$code\nreset\nac lin 1 $frequency $frequency\n"
+            append body "let s21_${setting}_$code = db(2*v(rfout)/v(src))\nprint s21_${setting}_$code\n"
+            lappend names s21_${setting}_$code
+        }
     }
     append body ".endc"
-    set text [simulate trim_sweep "jaslna S21 at 6.85 GHz over the trim codes" $body]
-    set names {}
-    for {set code 0} {$code < 16} {incr code} {lappend names s21_db_$code}
+    set text [simulate trim_sweep "jaslna S21 over the trim codes, [join $settings " and "] band" $body]
     set values [figures $text $names]
-    set table [dict create]
-    for {set code 0} {$code < 16} {incr code} {
-        dict set table $code [dict get $values s21_db_$code]
+    set tables [dict create]
+    foreach setting $settings {
+        for {set code 0} {$code < 16} {incr code} {
+            dict set tables $setting $code [dict get $values s21_${setting}_$code]
+        }
     }
-    return $table
+    return $tables
 }
 
-proc ::jaslna::bench::lookup {table code} {
-    return [dict get $table $code]
+proc ::jaslna::bench::lookup {tables setting code} {
+    return [dict get $tables $setting $code]
 }
 
-# Runs the production procedure on the simulated part and returns its result dict.
-proc ::jaslna::bench::trim {} {
+proc ::jaslna::bench::part {} {
     set part [env SIGNOFF_CORNER]
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
         append part _seed$::env(SIGNOFF_SEED)
     }
-    set table [trim_table]
+    return $part
+}
+
+# Runs the production procedure on the simulated part in the bench's setting and returns its result dict.
+proc ::jaslna::bench::trim {} {
+    set setting [setting]
+    set tables [trim_tables $setting]
     set record [file join [env SIGNOFF_DIR] trim_record.txt]
-    return [::jaslna::trim::run $part [list ::jaslna::bench::lookup $table] -record $record]
+    return [::jaslna::trim::run [part] [list ::jaslna::bench::lookup $tables $setting] \
+        -setting $setting -record $record]
 }
 
 # MEASUREMENTS
+
+# Each HBT's Vce by the nets at its terminals, since extraction renumbers the devices.
+proc ::jaslna::bench::vce_probes {} {
+    return [join [list \
+        "let vce_q1 = v(xdut.xgain.q1c)" \
+        "let vce_q2 = v(xdut.col) - v(xdut.xgain.q1c)" \
+        "let vce_q3 = v(xdut.vcc_rf) - v(xdut.xbuf.e3)" \
+        "let vce_q4 = v(xdut.xbuf.e3) - v(xdut.xbuf.e4)" \
+        "let vce_qb = v(xdut.vbias)" \
+        "let vce_qd2 = v(xdut.xbias.d2)" \
+        "let vce_qd3 = v(xdut.xbias.d3) - v(xdut.xbias.e3r)"] \n]
+}
 
 proc ::jaslna::bench::numbers {what values} {
     foreach value $values {

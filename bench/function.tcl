@@ -12,7 +12,7 @@ set body [join [list \
     "rsrc src rfin 50" \
     "rload rfout 0 50" \
     "cload rfout 0 150f" \
-    "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+    [::jaslna::bench::dut] \
     ".param code=$code" \
     ".control" \
     "set num_threads=1" \

@@ -1,52 +1,36 @@
 source [file join [file dirname [info script]] benchlib.tcl]
 
-# LARGEST INPUT
-set input_dbm -6                                ; # fast_hot Q4 Vce: 1.46 V at -5 dBm, 1.37 V at -6 dBm, against 1.45 V (1.5 V less 50 mV)
+# LARGEST INPUT, by setting
+# Full band at fast_hot, Q4's Vce: 1.46 V at -5 dBm, 1.37 V at -6 dBm, against 1.45 V (1.5 V less 50 mV).
+set largest_dbm {full -6 low -9.5}
+set input_dbm [dict get $largest_dbm [::jaslna::bench::setting]]
+set ghz [expr {[::jaslna::bench::carrier] / 1e9}]
 
-namespace eval ::jaslna::overdrive {
-    variable devices {q1 q2 q3 q4 qb qd2 qd3}
-    variable nets {
-        src rfout xdut.vcc_rf xdut.col xdut.xgain.q1c xdut.xbuf.e3 xdut.xbuf.e4
-        xdut.vbias xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.e3r
-    }
-}
+namespace eval ::jaslna::overdrive {}
 
 proc ::jaslna::overdrive::emf {dbm} {
     return [format %.6g [expr {2 * sqrt(2 * 50 * 1e-3 * 10 ** ($dbm / 10.0))}]]
 }
 
-# Every HBT by the nets at its terminals, since extraction renumbers the devices.
-proc ::jaslna::overdrive::probes {} {
-    return [join [list \
-        "let vce_q1 = v(xdut.xgain.q1c)" \
-        "let vce_q2 = v(xdut.col) - v(xdut.xgain.q1c)" \
-        "let vce_q3 = v(xdut.vcc_rf) - v(xdut.xbuf.e3)" \
-        "let vce_q4 = v(xdut.xbuf.e3) - v(xdut.xbuf.e4)" \
-        "let vce_qb = v(xdut.vbias)" \
-        "let vce_qd2 = v(xdut.xbias.d2)" \
-        "let vce_qd3 = v(xdut.xbias.d3) - v(xdut.xbias.e3r)"] \n]
-}
-
 # TONE RUNS
 # All levels run in one ngspice session with alterparam and reset, and every figure carries the
-# level's index. The gain is taken over the last 137 periods (20 ns), and the highest Vce over
-# the whole tone, its arrival included.
+# level's index. The gain is taken over the last 20 ns, a whole number of periods at 6.85 and at
+# 4 GHz, and the highest Vce over the whole tone, its arrival included.
 #
 # Trapezoidal integration replaces the configured gear here. At 0 dBm and reltol=1e-4 it runs
 # 1.4 times faster than gear and lands nearer a run at reltol=1e-5 (Q4 9 mV high against 14 mV,
 # the gain 0.2 dB high against 0.3 dB).
 proc ::jaslna::overdrive::run {name title code levels stop step vce} {
-    variable devices
-    variable nets
     set start [expr {$stop - 20e-9}]
+    set ghz [expr {[::jaslna::bench::carrier] / 1e9}]
 
     set body [join [list \
         [::jaslna::bench::pd_low] \
-        "vsrc src 0 dc 0 sin(0 {amplitude} 6.85g 0)" \
+        "vsrc src 0 dc 0 sin(0 {amplitude} ${ghz}g 0)" \
         "rsrc src rfin 50" \
         "rload rfout 0 50" \
         "cload rfout 0 150f" \
-        "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+        [::jaslna::bench::dut] \
         ".param code=$code amplitude=[emf [lindex $levels 0]]" \
         ".options method=trap" \
         ".control" \
@@ -57,18 +41,18 @@ proc ::jaslna::overdrive::run {name title code levels stop step vce} {
         append body \n[join [list \
             "alterparam amplitude=[emf $level]" \
             "reset" \
-            "save [join [expr {$vce ? $nets : {src rfout}}]]" \
+            "save src rfout [expr {$vce ? [join $::jaslna::bench::vce_nets] : {}}]" \
             "tran $step $stop 0 $step" \
-            [::jaslna::bench::tone out_$index v(rfout) 6.85 $start $stop] \
-            [::jaslna::bench::tone src_$index v(src) 6.85 $start $stop] \
+            [::jaslna::bench::tone out_$index v(rfout) $ghz $start $stop] \
+            [::jaslna::bench::tone src_$index v(src) $ghz $start $stop] \
             "let gain_db_$index = db(2 * out_${index}_amp / src_${index}_amp)" \
             "print gain_db_$index"] \n]
         lappend names gain_db_$index
 
         if {$vce} {
-            append body \n[probes]
+            append body \n[::jaslna::bench::vce_probes]
             set highest {}
-            foreach device $devices {
+            foreach device $::jaslna::bench::vce_devices {
                 append body "\nmeas tran vce_${device}_$index max vce_$device"
                 lappend highest vce_${device}_$index
             }
@@ -101,10 +85,10 @@ set s21_db [dict get $trimmed s21_db]
 # OVERDRIVE RUN
 # 60 ns is four time constants of the follower's Cc with its 4 kohm, so Q4's Vce, which rises
 # with them, ends within 5 mV of its settled value.
-set values [lindex [::jaslna::overdrive::run overdrive "jaslna at $input_dbm dBm and 6.85 GHz, code $code" \
+set values [lindex [::jaslna::overdrive::run overdrive "jaslna at $input_dbm dBm and $ghz GHz, code $code, [::jaslna::bench::setting] band" \
     $code [list $input_dbm] 60e-9 4p 1] 0]
 set vce_max 0
-foreach device $::jaslna::overdrive::devices {
+foreach device $::jaslna::bench::vce_devices {
     set vce [dict get $values vce_$device]
     ::jaslna::bench::report vce_${device}_v $vce
     set vce_max [expr {max($vce_max, $vce)}]
@@ -115,8 +99,8 @@ foreach device $::jaslna::overdrive::devices {
 ::jaslna::bench::report input_dbm $input_dbm
 ::jaslna::bench::report code $code
 
-# P1DB AT TYPICAL
-if {[::jaslna::bench::env SIGNOFF_CORNER] eq "typical"} {
+# P1DB AT TYPICAL, full band
+if {[::jaslna::bench::env SIGNOFF_CORNER] eq "typical" && ![::jaslna::bench::lowband]} {
     set levels {-24 -22 -21 -20 -19 -17}
     set sweep [::jaslna::overdrive::run p1db "jaslna power sweep at 6.85 GHz, code $code" \
         $code $levels 30e-9 5p 0]

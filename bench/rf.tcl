@@ -13,7 +13,7 @@ set body [join [list \
     "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50" \
     "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
     "cload rfout 0 150f" \
-    "xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna" \
+    [::jaslna::bench::dut] \
     ".param code=$code" \
     ".control" \
     "set num_threads=1" \
@@ -21,7 +21,7 @@ set body [join [list \
     "let Rbase = 50" \
     "wrs2p $touchstone" \
     ".endc"] \n]
-::jaslna::bench::simulate sparam "jaslna S-parameters at code $code" $body
+::jaslna::bench::simulate sparam "jaslna S-parameters at code $code, [::jaslna::bench::setting] band" $body
 
 # NOISE
 # A real 50 ohm source resistor, since port sources are noiseless; the load is a noiseless 50 ohm,
@@ -42,14 +42,22 @@ set body [join [list \
     "ac lin 1 1g 1g" \
     "let rppd_ohm = mag(v(rchk))" \
     "print rppd_ohm" \
+    "ac lin 1 6.85g 6.85g" \
+    "let s21_6850_db = db(2 * v(rfout) / v(src))" \
+    "print s21_6850_db" \
+    "ac lin 1 10.6g 10.6g" \
+    "let s21_10600_db = db(2 * v(rfout) / v(src))" \
+    "print s21_10600_db" \
     ".endc"] \n]
-set text [::jaslna::bench::simulate noise "jaslna noise at code $code" $body]
-set rppd_ohm [dict get [::jaslna::bench::figures $text rppd_ohm] rppd_ohm]
+set text [::jaslna::bench::simulate noise "jaslna noise at code $code, [::jaslna::bench::setting] band" $body]
+set spot [::jaslna::bench::figures $text {rppd_ohm s21_6850_db s21_10600_db}]
+set rppd_ohm [dict get $spot rppd_ohm]
 
 # FIGURES
 set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 cd $::jaslna::bench::root
-puts [exec $python -m measure.rf --s2p $touchstone --noise $noise --rs 50 --temp $temp]
+set band [expr {[::jaslna::bench::lowband] ? {3.1e9 4.8e9} : {3.1e9 10.6e9}}]
+puts [exec $python -m measure.rf --s2p $touchstone --noise $noise --rs 50 --temp $temp --band {*}$band]
 # The NF is worthless if the kit's resistors are silent, so a lone rppd must give 4kTR within 5%.
 set check [exec $python -m measure.rf --resistor-noise $resistor --rs $rppd_ohm --temp $temp]
 if {![regexp {resistor_noise_ratio = (\S+)} $check -> ratio] || abs($ratio - 1.0) > 0.05} {
@@ -59,3 +67,5 @@ if {![regexp {resistor_noise_ratio = (\S+)} $check -> ratio] || abs($ratio - 1.0
 puts $check
 ::jaslna::bench::report code $code
 ::jaslna::bench::report rppd_ohm $rppd_ohm
+::jaslna::bench::report s21_6850_db [dict get $spot s21_6850_db]
+::jaslna::bench::report s21_10600_db [dict get $spot s21_10600_db]

@@ -23,3 +23,7 @@ rt2 t2s trim2 1k
 rt1 t1s trim1 1k
 rt0 t0s trim0 1k
 
+
+* GAIN SETTING PIN
+vlowband lowbands 0 {vdd*lowband}
+rlowband lowbands lowband 1k

@@ -1,7 +1,7 @@
 jaslna wake-up, operation and sleep without RF
 .include ../spice/jaslna.spice
 .include sources.spice
-.param vdd=1.8 code=5
+.param vdd=1.8 code=5 lowband=0
 .param t_wake=100n t_sleep=1600n t_rewake=10u
 
 * PD
@@ -13,7 +13,7 @@ rsrc rfin 0 50
 rload rfout 0 50
 cload rfout 0 150f
 
-xdut rfin rfout vcc 0 iref pd trim3 trim2 trim1 trim0 jaslna
+xdut rfin rfout vcc 0 iref pd lowband trim3 trim2 trim1 trim0 jaslna
 
 .control
 set num_threads=1

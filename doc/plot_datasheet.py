@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 import matplotlib
@@ -20,15 +22,22 @@ from measure import rf  # noqa: E402
 CORNERS_FILE = ROOT / "signoff" / "corners.limits.toml"
 TRIM_SCRIPT = ROOT / "trim" / "jaslna_trim.tcl"
 
-BAND_GHZ = (3.1, 10.6)
-TRIM_GHZ = 6.85
+# GAIN SETTINGS
+# signoff names a run with lowband high CORNER_lowband_1.0, beside the full band's CORNER.
+Setting = namedtuple("Setting", "title suffix band_ghz trim_ghz target")
+SETTINGS = {
+    "full": Setting("Full band", "", (3.1, 10.6), 6.85, "target_db"),
+    "low": Setting("Low band", "_lowband_1.0", (3.1, 4.8), 4.0, "low_target_db"),
+}
+
 CODE_COUNT = 16
 SOURCE_OHM = 50.0
 WAKE_NS = (0.0, 700.0)
 PD_FALL_NS = 100.0
 
-SIZE_IN = (6.4, 4.0)  # 640 x 400 px at DPI
 DPI = 100
+SIZE_IN = (6.4, 4.0)  # 640 x 400 px at DPI
+TALL_IN = (6.4, 6.0)  # 640 x 600 px, one row of panels for each setting
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -61,37 +70,55 @@ def read_corners(path):
     return temps
 
 
-def read_target(path):
-    found = re.search(rf"^\s*variable\s+target_db\s+({NUMBER})\s", path.read_text(), re.MULTILINE)
-    if not found:
-        raise ValueError("no 'variable target_db' line")
-    return float(found.group(1))
+def read_targets(path):
+    text = path.read_text()
+    targets = {}
+    for name, setting in SETTINGS.items():
+        found = re.search(rf"^\s*variable\s+{setting.target}\s+({NUMBER})\s", text, re.MULTILINE)
+        if not found:
+            raise ValueError(f"no 'variable {setting.target}' line")
+        targets[name] = float(found.group(1))
+    return targets
 
 
-def read_sweep(path):
-    gains = {}
+def read_sweep(path, settings):
+    gains = {setting: {} for setting in settings}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith("s21_db_"):
+        line = line.strip()
+        if not line.startswith("s21_"):
             continue
-        found = re.fullmatch(rf"s21_db_(\d+)\s*=\s*({NUMBER})\s*", line)
-        if not found or int(found.group(1)) >= CODE_COUNT or int(found.group(1)) in gains:
-            raise ValueError(f"line {number}: garbled or repeated {line.strip()!r}")
-        gains[int(found.group(1))] = float(found.group(2))
-    missing = sorted(set(range(CODE_COUNT)) - set(gains))
-    if missing:
-        raise ValueError(f"no s21_db reading for codes {missing}")
-    return np.array([gains[code] for code in range(CODE_COUNT)])
+        found = re.fullmatch(rf"s21_([a-z]+)_(\d+)\s*=\s*({NUMBER})", line)
+        if not found or found.group(1) not in gains:
+            raise ValueError(f"line {number}: garbled or unexpected {line!r}")
+        setting, code = found.group(1), int(found.group(2))
+        if code >= CODE_COUNT or code in gains[setting]:
+            raise ValueError(f"line {number}: no such code or repeated {line!r}")
+        gains[setting][code] = float(found.group(3))
+
+    for setting, readings in gains.items():
+        missing = sorted(set(range(CODE_COUNT)) - set(readings))
+        if missing:
+            raise ValueError(f"no s21_{setting} reading for codes {missing}")
+    return {setting: np.array([readings[code] for code in range(CODE_COUNT)]) for setting, readings in gains.items()}
 
 
-def read_record(path):
+def read_record(path, settings):
     records = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(records) != 1:
         raise ValueError(f"{len(records)} records, expected exactly one")
     fields = records[0]
-    if (len(fields) != 5 or not re.fullmatch(r"\d+", fields[1]) or int(fields[1]) >= CODE_COUNT
-            or not re.fullmatch(NUMBER, fields[2])):
-        raise ValueError(f"garbled record {' '.join(fields)!r}")
-    return int(fields[1]), float(fields[2]), fields[4]
+
+    # part, then code, s21 and nominal s21 for each setting, then the status
+    if len(fields) != 2 + 3 * len(settings):
+        raise ValueError(f"{len(fields)} fields in {' '.join(fields)!r}, expected {2 + 3 * len(settings)}")
+    picks = {}
+    for index, setting in enumerate(settings):
+        code, s21_db, nominal_db = fields[1 + 3 * index:4 + 3 * index]
+        if (not re.fullmatch(r"\d+", code) or int(code) >= CODE_COUNT or not re.fullmatch(NUMBER, s21_db)
+                or not re.fullmatch(NUMBER, nominal_db)):
+            raise ValueError(f"garbled record {' '.join(fields)!r}")
+        picks[setting] = (int(code), float(s21_db), fields[-1])
+    return picks
 
 
 def read_wake(path):
@@ -123,105 +150,155 @@ def read_sparameters(path):
     }
 
 
-def read_noise_figure(path, temp_c):
+def read_noise_figure(path, temp_c, band_ghz):
     freq, inoise = rf.read_noise(path)
-    return freq / 1e9, rf.noise_figure_db(freq, inoise, SOURCE_OHM, temp_c)
+    inside = rf.band_points(freq, band_ghz[0] * 1e9, band_ghz[1] * 1e9)
+    return freq[inside] / 1e9, rf.noise_figure_db(freq[inside], inoise[inside], SOURCE_OHM, temp_c)
 
 
 def read_run(run, temps):
-    rf_folder = run / "spec" / "rf"
-    trim_folder = run / "spec" / "trim"
-    return {
-        "sparameters": {corner: load(rf_folder / corner / "jaslna.s2p", read_sparameters) for corner in temps},
-        "noise": {
-            corner: load(rf_folder / corner / "inoise.txt", lambda path, temp=temp: read_noise_figure(path, temp))
+    def folder(bench, corner, setting):
+        return run / "spec" / bench / (corner + SETTINGS[setting].suffix)
+
+    data = {key: {} for key in ("sparameters", "noise", "rf_picks", "sweeps", "picks")}
+    for setting, info in SETTINGS.items():
+        data["sparameters"][setting] = {
+            corner: load(folder("rf", corner, setting) / "jaslna.s2p", read_sparameters) for corner in temps
+        }
+        data["noise"][setting] = {
+            corner: load(folder("rf", corner, setting) / "inoise.txt",
+                         lambda path, temp=temp, band=info.band_ghz: read_noise_figure(path, temp, band))
             for corner, temp in temps.items()
-        },
-        "target_db": load(TRIM_SCRIPT, read_target),
-        "sweeps": {corner: load(trim_folder / corner / "trim_sweep.log", read_sweep) for corner in temps},
-        "picks": {corner: load(trim_folder / corner / "trim_record.txt", read_record) for corner in temps},
-        "rf_picks": {corner: load(rf_folder / corner / "trim_record.txt", read_record) for corner in temps},
-        "wake": load(run / "spec" / "wake" / "typical" / "wake_nominal.txt", read_wake),
+        }
+        data["rf_picks"][setting] = {
+            corner: load(folder("rf", corner, setting) / "trim_record.txt",
+                         lambda path, setting=setting: read_record(path, (setting,))[setting])
+            for corner in temps
+        }
+
+    # The low-band trim run trims both settings, so its sweep and record carry the full band too.
+    # Both halves are checked, and the full band is drawn from its own run.
+    both = tuple(SETTINGS)
+    for corner in temps:
+        full_folder = folder("trim", corner, "full")
+        low_folder = folder("trim", corner, "low")
+        data["sweeps"][corner] = {
+            "full": load(full_folder / "trim_sweep.log", lambda path: read_sweep(path, ("full",)))["full"],
+            "low": load(low_folder / "trim_sweep.log", lambda path: read_sweep(path, both))["low"],
+        }
+        data["picks"][corner] = {
+            "full": load(full_folder / "trim_record.txt", lambda path: read_record(path, ("full",)))["full"],
+            "low": load(low_folder / "trim_record.txt", lambda path: read_record(path, both))["low"],
+        }
+
+    data["targets"] = load(TRIM_SCRIPT, read_targets)
+    data["wake"] = load(run / "spec" / "wake" / "typical" / "wake_nominal.txt", read_wake)
+    return data
+
+
+def curve_labels(rf_picks):
+    return {
+        setting: {corner: f"{corner}, code {code}" for corner, (code, _, _) in picks.items()}
+        for setting, picks in rf_picks.items()
     }
 
 
 # FIGURES
 
-def figure(rows=1):
-    fig, axes = plt.subplots(rows, 1, figsize=SIZE_IN, dpi=DPI, sharex=True, layout="constrained")
-    for axis in np.atleast_1d(axes):
+def figure(rows=1, columns=1, size=SIZE_IN, sharex=True):
+    fig, axes = plt.subplots(rows, columns, figsize=size, dpi=DPI, sharex=sharex, squeeze=False,
+                             layout="constrained")
+    for axis in axes.flat:
         axis.grid(True, alpha=0.3)
         axis.margins(x=0)
     return fig, axes
 
 
-def save(fig, out, name):
-    fig.savefig(out / name, dpi=DPI)
+def band_title(setting):
+    info = SETTINGS[setting]
+    return f"{info.title}, {info.band_ghz[0]:g} to {info.band_ghz[1]:g} GHz"
+
+
+def render(fig):
+    image = io.BytesIO()
+    fig.savefig(image, format="png", dpi=DPI)
     plt.close(fig)
+    return image.getvalue()
 
 
-def plot_s21_s11(sparameters, labels, out):
-    fig, axis = figure()
-    axis.axvspan(*BAND_GHZ, color="0.92", zorder=0)
-    for index, (corner, curves) in enumerate(sparameters.items()):
-        axis.plot(curves["freq_ghz"], curves["s21_db"], color=f"C{index}", label=labels[corner])
-        axis.plot(curves["freq_ghz"], curves["s11_db"], color=f"C{index}", linestyle="--")
-    axis.plot([], [], color="black", label="S21")
-    axis.plot([], [], color="black", linestyle="--", label="S11")
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("S21, S11 (dB)")
-    axis.legend(ncols=3, fontsize="small", loc="center right")
-    save(fig, out, "datasheet_s21_s11.png")
+def plot_s21_s11(sparameters, labels):
+    fig, axes = figure(rows=len(SETTINGS), size=TALL_IN)
+    for axis, (setting, corners) in zip(axes[:, 0], sparameters.items()):
+        axis.axvspan(*SETTINGS[setting].band_ghz, color="0.92", zorder=0)
+        for index, (corner, curves) in enumerate(corners.items()):
+            axis.plot(curves["freq_ghz"], curves["s21_db"], color=f"C{index}", label=labels[setting][corner])
+            axis.plot(curves["freq_ghz"], curves["s11_db"], color=f"C{index}", linestyle="--")
+        axis.plot([], [], color="black", label="S21")
+        axis.plot([], [], color="black", linestyle="--", label="S11")
+        axis.set_title(band_title(setting), fontsize="medium")
+        axis.set_ylabel("S21, S11 (dB)")
+        axis.legend(ncols=3, fontsize="small", loc="center right")
+    axes[-1, 0].set_xlabel("Frequency (GHz)")
+    return render(fig)
 
 
-def plot_nf(noise, temps, labels, out):
-    fig, axis = figure()
-    for index, (corner, (freq_ghz, nf_db)) in enumerate(noise.items()):
-        axis.plot(freq_ghz, nf_db, color=f"C{index}", label=f"{labels[corner]}, {temps[corner]:g} C")
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("NF (dB)")
-    axis.legend(fontsize="small")
-    save(fig, out, "datasheet_nf.png")
+def plot_nf(noise, temps, labels):
+    fig, axes = figure(rows=len(SETTINGS), size=TALL_IN, sharex=False)
+    for axis, (setting, corners) in zip(axes[:, 0], noise.items()):
+        for index, (corner, (freq_ghz, nf_db)) in enumerate(corners.items()):
+            axis.plot(freq_ghz, nf_db, color=f"C{index}", label=f"{labels[setting][corner]}, {temps[corner]:g} C")
+        axis.set_title(band_title(setting), fontsize="medium")
+        axis.set_ylabel("NF (dB)")
+        axis.legend(ncols=2, fontsize="small")
+    axes[-1, 0].set_xlabel("Frequency (GHz)")
+    return render(fig)
 
 
-def plot_stability(sparameters, labels, out):
-    fig, (upper, lower) = figure(rows=2)
-    for index, (corner, curves) in enumerate(sparameters.items()):
-        upper.plot(curves["freq_ghz"], curves["k"], color=f"C{index}", label=labels[corner])
-        lower.plot(curves["freq_ghz"], curves["delta"], color=f"C{index}")
-    for axis in (upper, lower):
-        axis.axhline(1, color="black", linewidth=0.8)
-    upper.set_yscale("log")
-    upper.set_ylabel("Rollett K")
-    lower.set_ylim(0, 1.1)
-    lower.set_ylabel("|Delta|")
-    lower.set_xlabel("Frequency (GHz)")
-    upper.legend(ncols=2, fontsize="small")
-    save(fig, out, "datasheet_stability.png")
+def plot_stability(sparameters, labels):
+    fig, axes = figure(rows=2, columns=len(SETTINGS), size=TALL_IN)
+    for (upper, lower), (setting, corners) in zip(axes.T, sparameters.items()):
+        for index, (corner, curves) in enumerate(corners.items()):
+            upper.plot(curves["freq_ghz"], curves["k"], color=f"C{index}", label=labels[setting][corner])
+            lower.plot(curves["freq_ghz"], curves["delta"], color=f"C{index}")
+        for axis in (upper, lower):
+            axis.axhline(1, color="black", linewidth=0.8)
+        upper.set_title(SETTINGS[setting].title, fontsize="medium")
+        upper.set_yscale("log")
+        lower.set_ylim(0, 1.1)
+        lower.set_xlabel("Frequency (GHz)")
+        upper.legend(fontsize="small")
+    axes[0, 0].set_ylabel("Rollett K")
+    axes[1, 0].set_ylabel("|Delta|")
+    return render(fig)
 
 
-def plot_trim(sweeps, picks, target_db, out):
-    fig, axis = figure()
+def plot_trim(sweeps, picks, targets):
+    fig, axes = figure(rows=len(SETTINGS), size=TALL_IN)
     codes = np.arange(CODE_COUNT)
-    for index, (corner, sweep) in enumerate(sweeps.items()):
-        code, s21_db, status = picks[corner]
-        axis.plot(codes, sweep, color=f"C{index}", marker=".", label=f"{corner}, code {code}")
-        axis.plot(code, s21_db, color=f"C{index}", marker="o", markersize=10, fillstyle="none")
-        if status != "trimmed":
-            axis.annotate(status, (code, s21_db), textcoords="offset points", xytext=(6, -12), color=f"C{index}")
-    axis.axhline(target_db, color="black", linestyle="--", linewidth=0.8, label=f"target {target_db:g} dB")
-    axis.set_xticks(codes)
-    axis.set_xlabel("Trim code")
-    axis.set_ylabel(f"S21 at {TRIM_GHZ:g} GHz (dB)")
-    axis.legend(fontsize="small", loc="lower right")
-    save(fig, out, "datasheet_trim.png")
+    for axis, setting in zip(axes[:, 0], SETTINGS):
+        for index, corner in enumerate(sweeps):
+            code, s21_db, status = picks[corner][setting]
+            axis.plot(codes, sweeps[corner][setting], color=f"C{index}", marker=".", label=f"{corner}, code {code}")
+            axis.plot(code, s21_db, color=f"C{index}", marker="o", markersize=10, fillstyle="none")
+            if status != "trimmed":
+                axis.annotate(status, (code, s21_db), textcoords="offset points", xytext=(6, -12),
+                              color=f"C{index}")
+        axis.axhline(targets[setting], color="black", linestyle="--", linewidth=0.8,
+                     label=f"target {targets[setting]:g} dB")
+        axis.set_title(SETTINGS[setting].title, fontsize="medium")
+        axis.set_ylabel(f"S21 at {SETTINGS[setting].trim_ghz:g} GHz (dB)")
+        axis.legend(ncols=2, fontsize="small", loc="lower right")
+    axes[-1, 0].set_xticks(codes)
+    axes[-1, 0].set_xlabel("Trim code")
+    return render(fig)
 
 
-def plot_wake(wake, out):
+def plot_wake(wake):
     time_ns, ivcc_ma, iq1_ma = wake
     shown = (time_ns >= WAKE_NS[0]) & (time_ns <= WAKE_NS[1])
 
-    fig, axis = figure()
+    fig, axes = figure()
+    axis = axes[0, 0]
     axis.plot(time_ns[shown], ivcc_ma[shown], label="vcc supply current")
     axis.plot(time_ns[shown], iq1_ma[shown], label="Q1 collector current")
     axis.axvline(PD_FALL_NS, color="black", linestyle=":", linewidth=0.8)
@@ -231,7 +308,7 @@ def plot_wake(wake, out):
     axis.set_xlabel("Time (ns)")
     axis.set_ylabel("Current (mA)")
     axis.legend(fontsize="small", loc="lower right")
-    save(fig, out, "datasheet_wake.png")
+    return render(fig)
 
 
 def main(argv=None):
@@ -251,12 +328,20 @@ def main(argv=None):
         return 1
 
     # The rf bench trims each corner before it measures, so its curves carry their code.
-    labels = {corner: f"{corner}, code {code}" for corner, (code, _, _) in data["rf_picks"].items()}
-    plot_s21_s11(data["sparameters"], labels, arguments.out)
-    plot_nf(data["noise"], temps, labels, arguments.out)
-    plot_stability(data["sparameters"], labels, arguments.out)
-    plot_trim(data["sweeps"], data["picks"], data["target_db"], arguments.out)
-    plot_wake(data["wake"], arguments.out)
+    labels = curve_labels(data["rf_picks"])
+    images = {
+        "datasheet_s21_s11.png": plot_s21_s11(data["sparameters"], labels),
+        "datasheet_nf.png": plot_nf(data["noise"], temps, labels),
+        "datasheet_stability.png": plot_stability(data["sparameters"], labels),
+        "datasheet_trim.png": plot_trim(data["sweeps"], data["picks"], data["targets"]),
+        "datasheet_wake.png": plot_wake(data["wake"]),
+    }
+
+    # Every figure is drawn in memory first, and each file is replaced whole, so no PNG is left truncated.
+    for name, image in images.items():
+        temporary = arguments.out / f".{name}.part"
+        temporary.write_bytes(image)
+        temporary.replace(arguments.out / name)
     return 0
 
 

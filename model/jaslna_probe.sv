@@ -1,4 +1,4 @@
-// Prints the model's figures for one parameter file, trim code and carrier.
+// Prints the model's figures for one parameter file, gain setting, trim code and carrier.
 `timescale 1ns / 1fs
 
 module jaslna_probe;
@@ -14,16 +14,19 @@ module jaslna_probe;
   real        iref;
   real        icc;
   logic       pd;
+  logic       lowband;
   logic [3:0] trim;
 
   jaslna #(.REPORT(1'b0)) dut (
-    .rfin(rfin), .rfout(rfout), .vcc(vcc), .iref(iref), .pd(pd), .trim(trim), .icc(icc)
+    .rfin(rfin), .rfout(rfout), .vcc(vcc), .iref(iref), .pd(pd), .lowband(lowband), .trim(trim), .icc(icc)
   );
 
   initial begin
     string  code_text;
     string  carrier_text;
+    string  lowband_text;
     integer code;
+    integer setting;
     real    carrier_hz;
     real    sample_ns;
     real    phase;
@@ -36,7 +39,10 @@ module jaslna_probe;
       $fatal(1, "jaslna_probe: +code=N with N from 0 to 15 is needed");
     if (!$value$plusargs("carrier=%s", carrier_text) || !dut.is_real(carrier_text) || carrier_text.atoreal() <= 0.0)
       $fatal(1, "jaslna_probe: +carrier=HZ is needed");
+    if (!$value$plusargs("lowband=%s", lowband_text) || (lowband_text != "0" && lowband_text != "1"))
+      $fatal(1, "jaslna_probe: +lowband=0 or +lowband=1 is needed");
     code = code_text.atoi();
+    setting = lowband_text.atoi();
     carrier_hz = carrier_text.atoreal();
 
     // WAKE
@@ -44,10 +50,11 @@ module jaslna_probe;
     vcc = 1.8;
     iref = 50.0e-6;
     trim = code;
+    lowband = setting;
     pd = 1'b1;
     #10 pd = 1'b0;
     wait (dut.loaded);
-    #(dut.rail_ns + 10.0 * dut.settle_ns + 2.0 * dut.STEP_NS);
+    #(dut.rail_ns[setting] + 10.0 * (dut.delay_ns[setting] - dut.rail_ns[setting]) + 2.0 * dut.STEP_NS);
     if (dut.envelope != 1.0) $fatal(1, "jaslna_probe: envelope %g is not settled", dut.envelope);
 
     // TONE
@@ -71,9 +78,10 @@ module jaslna_probe;
 
     // CHECKS
     // The tone's own compression is 1 - (A / vip3)^2 in the fundamental.
-    if (AMPLITUDE_V > dut.vip3 / 2.0)
-      $fatal(1, "jaslna_probe: the tone is beyond the cubic's peak at IIP3 %g dBm", dut.iip3_dbm);
-    expected_db = dut.s21_db(dut.carrier_hz, code) + 20.0 * $log10(1.0 - (AMPLITUDE_V / dut.vip3) ** 2);
+    if (AMPLITUDE_V > dut.vip3[setting] / 2.0)
+      $fatal(1, "jaslna_probe: the tone is beyond the cubic's peak at IIP3 %g dBm", dut.iip3_dbm[setting]);
+    expected_db = dut.s21_db(setting, dut.carrier_hz, code)
+                  + 20.0 * $log10(1.0 - (AMPLITUDE_V / dut.vip3[setting]) ** 2);
     if (dut.carrier_hz / carrier_hz - 1.0 > 1.0e-12 || carrier_hz / dut.carrier_hz - 1.0 > 1.0e-12)
       $fatal(1, "jaslna_probe: model carrier %g Hz differs from %g Hz", dut.carrier_hz, carrier_hz);
     if (!(measured_db - expected_db < TOLERANCE_DB && expected_db - measured_db < TOLERANCE_DB))
@@ -82,7 +90,10 @@ module jaslna_probe;
       $fatal(1, "jaslna_probe: the model reported %0d unknown inputs and %0d missing iref",
              dut.unknown_inputs, dut.missing_iref);
 
-    dut.print_figures(measured_db, code);
+    if (dut.setting != setting)
+      $fatal(1, "jaslna_probe: the model is in setting %0d, not %0d", dut.setting, setting);
+
+    dut.print_figures(setting, measured_db, code);
     $finish;
   end
 

@@ -4,26 +4,40 @@
 module jaslna_tb;
 
   // HAND VALUES OF model_params_known.txt
-  localparam real CARRIER_HZ = 5.0e9;    // midway between the 4 and 6 GHz rows
-  localparam real VIP3_V     = 0.1;      // iip3_dbm -10
-  localparam real SUPPLY_A   = 0.012;
-  localparam real SLEEP_A    = 7.5e-8;
-  localparam real RAIL_NS    = 100.0;
-  localparam real SETTLE_NS  = 150.0;
+  localparam real CARRIER_HZ  = 5.0e9;    // midway between the 4 and 6 GHz rows
+  localparam real SLEEP_A     = 7.5e-8;
+  localparam real WAKE_MARGIN = 0.1;      // the model's default
+  localparam real VIP3_V      = 0.1;      // full band, iip3_dbm -10
+  localparam real SUPPLY_A    = 0.012;
+  localparam real RAIL_NS     = 100.0;
+  localparam real WAKE_NS     = 250.0;
+  localparam real STEP_FULL   = 0.3;      // bias step on a change into the full band
+  localparam real SWITCH_FULL_NS = 80.0;
+  localparam real IIP3_LOW_DBM   = -16.0;
+  localparam real SUPPLY_LOW_A   = 0.0125;
+  localparam real RAIL_LOW_NS    = 110.0;
+  localparam real WAKE_LOW_NS    = 300.0;
+  localparam real STEP_LOW       = -0.25;
+  localparam real SWITCH_LOW_NS  = 90.0;
 
   // HAND VALUES OF model_params_two_rows.txt
   localparam real HOLD_CARRIER_HZ = 12.0e9;  // above the last row
   localparam real NOISE_BW_HZ     = 1.0e9;
   localparam real HOLD_S21_DB     = 12.0;
   localparam real HOLD_NF_DB      = 3.0;
+  localparam real HOLD_LOW_S21_DB = 15.0;
+  localparam real HOLD_LOW_NF_DB  = 4.0;
 
   // MEASUREMENT
   localparam integer SAMPLES   = 20;     // per period, 10 ps at 5 GHz
   localparam integer PERIODS   = 8;
   localparam real    SAMPLE_NS = 1.0e9 / (CARRIER_HZ * SAMPLES);
   localparam real    SMALL_V   = 1.0e-4;
+  localparam real    TONE_V    = 1.0e-3;
   localparam real    GAIN_TOLERANCE_DB = 0.01;
   localparam real    PI = 3.14159265358979323846;
+  localparam integer FULL = 0;
+  localparam integer LOW  = 1;
 
   real        rfin;
   real        rfout;
@@ -31,6 +45,7 @@ module jaslna_tb;
   real        iref;
   real        icc;
   logic       pd;
+  logic       lowband;
   logic [3:0] trim;
 
   real        hold_rfin;
@@ -39,6 +54,7 @@ module jaslna_tb;
   real        hold_iref;
   real        hold_icc;
   logic       hold_pd;
+  logic       hold_lowband;
   logic [3:0] hold_trim;
 
   integer checks = 0;
@@ -48,7 +64,8 @@ module jaslna_tb;
     .PARAM_FILE("tests/cases/model_params_known.txt"),
     .CARRIER_HZ(CARRIER_HZ)
   ) dut (
-    .rfin(rfin), .rfout(rfout), .vcc(vcc), .iref(iref), .pd(pd), .trim(trim), .icc(icc)
+    .rfin(rfin), .rfout(rfout), .vcc(vcc), .iref(iref), .pd(pd), .lowband(lowband), .trim(trim),
+    .icc(icc)
   );
 
   jaslna #(
@@ -58,7 +75,7 @@ module jaslna_tb;
     .SEED(7)
   ) hold (
     .rfin(hold_rfin), .rfout(hold_rfout), .vcc(hold_vcc), .iref(hold_iref), .pd(hold_pd),
-    .trim(hold_trim), .icc(hold_icc)
+    .lowband(hold_lowband), .trim(hold_trim), .icc(hold_icc)
   );
 
   // HELPERS
@@ -66,13 +83,44 @@ module jaslna_tb;
     return $ln((3.0 + code) / 8.0);
   endfunction
 
-  function automatic real hand_s21_db(input integer code);
-    return 13.6 + 8.4 * hand_x(code) - 1.4 * hand_x(code) ** 2;
+  function automatic real law_db(input integer setting, input real x);
+    if (setting == LOW) return 15.5 + 7.6 * x - 1.3 * x ** 2;
+    return 13.6 + 8.4 * x - 1.4 * x ** 2;
   endfunction
 
-  function automatic real hand_envelope(input real since_ns);
-    if (since_ns <= RAIL_NS) return 0.0;
-    return 1.0 - $exp(-(since_ns - RAIL_NS) * $ln(50.0) / SETTLE_NS);
+  function automatic real hand_s21_db(input integer setting, input integer code);
+    return law_db(setting, hand_x(code));
+  endfunction
+
+  function automatic real hand_vip3(input integer setting);
+    if (setting == LOW) return $sqrt(100.0 * 10.0 ** ((IIP3_LOW_DBM - 30.0) / 10.0));
+    return VIP3_V;
+  endfunction
+
+  // Output amplitude for a steady input, with the bias current off by a fraction deviation.
+  function automatic real hand_output(input integer setting, input integer code, input real deviation,
+                                      input real input_v);
+    real linear;
+
+    linear = 10.0 ** (law_db(setting, hand_x(code) + $ln(1.0 + deviation)) / 20.0);
+    return linear * input_v * (1.0 - 4.0 / 3.0 * (input_v / hand_vip3(setting)) ** 2);
+  endfunction
+
+  function automatic real hand_envelope(input integer setting, input real since_ns);
+    real rail, delay;
+
+    rail = setting == LOW ? RAIL_LOW_NS : RAIL_NS;
+    delay = (1.0 + WAKE_MARGIN) * (setting == LOW ? WAKE_LOW_NS : WAKE_NS);
+    if (since_ns <= rail) return 0.0;
+    return 1.0 - $exp(-(since_ns - rail) * $ln(50.0) / (delay - rail));
+  endfunction
+
+  function automatic real hand_deviation(input integer setting, input real since_ns);
+    real step, settle;
+
+    step = setting == LOW ? STEP_LOW : STEP_FULL;
+    settle = setting == LOW ? SWITCH_LOW_NS : SWITCH_FULL_NS;
+    return step * $exp(-since_ns * $ln((step < 0.0 ? -step : step) / 0.02) / settle);
   endfunction
 
   function automatic real magnitude(input real value);
@@ -81,6 +129,10 @@ module jaslna_tb;
 
   function automatic bit is_nan(input real value);
     return value != value;
+  endfunction
+
+  function automatic bit near(input real value, input real expected);
+    return magnitude(value / expected - 1.0) < 1.0e-9;
   endfunction
 
   task automatic check(input bit ok, input string what);
@@ -119,7 +171,50 @@ module jaslna_tb;
   endtask
 
   task automatic wait_awake();
-    #(RAIL_NS + 10.0 * SETTLE_NS);
+    #(RAIL_LOW_NS + 10.0 * WAKE_LOW_NS);
+  endtask
+
+  task automatic check_codes(input integer setting);
+    real gain_db;
+
+    for (int code = 0; code < 16; code++) begin
+      trim = code;
+      #1;
+      measure_gain_db(SMALL_V, gain_db);
+      check(magnitude(gain_db - hand_s21_db(setting, code)) <= GAIN_TOLERANCE_DB,
+            $sformatf("%s band, code %0d, gain %.4f dB, hand %.4f dB", setting == LOW ? "low" : "full",
+                      code, gain_db, hand_s21_db(setting, code)));
+    end
+    trim = 4'd5;
+    #1;
+  endtask
+
+  task automatic check_compression(input integer setting);
+    real small_db, gain_db, expected;
+
+    measure_gain_db(SMALL_V, small_db);
+    measure_gain_db(hand_vip3(setting) / 10.0, gain_db);
+    expected = 20.0 * $log10(1.0 - 0.01);
+    check(magnitude(gain_db - small_db - expected) <= GAIN_TOLERANCE_DB,
+          $sformatf("%s band, compression at vip3 / 10, %.4f dB, hand %.4f dB",
+                    setting == LOW ? "low" : "full", gain_db - small_db, expected));
+  endtask
+
+  // Every input change draws one sample, so the residual over G is the added input noise.
+  task automatic check_noise(input real s21_db, input real nf_db, input string what);
+    real residual, sum_square, noise_rms, expected;
+
+    sum_square = 0.0;
+    for (int k = 0; k < 20000; k++) begin
+      hold_rfin = (k % 2) ? 1.0e-9 : -1.0e-9;
+      #(0.01);
+      residual = hold_rfout / 10.0 ** (s21_db / 20.0) - hold_rfin;
+      sum_square += residual ** 2;
+    end
+    noise_rms = $sqrt(sum_square / 20000.0);
+    expected = $sqrt(1.380649e-23 * 290.0 * 50.0 * (10.0 ** (nf_db / 10.0) - 1.0) * NOISE_BW_HZ);
+    check(magnitude(noise_rms / expected - 1.0) < 0.03,
+          $sformatf("%s, noise %.4g V rms, hand %.4g V rms", what, noise_rms, expected));
   endtask
 
   // STIMULUS
@@ -127,35 +222,35 @@ module jaslna_tb;
     real    start_ns;
     real    amplitude;
     real    final_v;
-    real    gain_db;
-    real    small_db;
+    real    final_low_v;
     real    expected;
-    real    residual;
-    real    sum_square;
-    real    noise_rms;
+    real    delay;
     integer earlier;
 
     vcc = 1.8;
     iref = 50.0e-6;
     trim = 4'd5;
+    lowband = 1'b0;
     pd = 1'b1;
     rfin = 0.0;
     hold_vcc = 1.8;
     hold_iref = 50.0e-6;
     hold_trim = 4'd5;
+    hold_lowband = 1'b0;
     hold_pd = 1'b0;
     hold_rfin = 0.0;
     #20;
 
     // POWER-DOWN
-    rfin = 1.0e-3;
+    rfin = TONE_V;
     #1;
     check(rfout == 0.0 && !is_nan(rfout), "pd high, rfout exactly 0");
     check(icc == SLEEP_A, $sformatf("pd high, icc %g A is the sleep current", icc));
     check(dut.unknown_inputs == 0 && dut.missing_iref == 0, "no unknown input or missing iref at start");
 
     // WAKE-UP
-    final_v = 10.0 ** (hand_s21_db(5) / 20.0) * 1.0e-3 * (1.0 - 4.0 / 3.0 * (1.0e-3 / VIP3_V) ** 2);
+    final_v = hand_output(FULL, 5, 0.0, TONE_V);
+    delay = (1.0 + WAKE_MARGIN) * WAKE_NS;
     start_ns = $realtime;
     pd = 1'b0;
     output_at(start_ns, 0.0, amplitude);
@@ -167,49 +262,37 @@ module jaslna_tb;
 
     output_at(start_ns, 200.0, amplitude);
     #(10.5);
-    expected = final_v * hand_envelope(210.0);
+    expected = final_v * hand_envelope(FULL, 210.0);
     check(magnitude(magnitude(rfout) / expected - 1.0) < 1.0e-9,
           $sformatf("wake-up, fixed step updates rfout with a steady input (%.6f of %.6f V)", magnitude(rfout), expected));
 
-    output_at(start_ns, 0.9 * (RAIL_NS + SETTLE_NS), amplitude);
+    output_at(start_ns, 0.9 * delay, amplitude);
     check(magnitude(amplitude / final_v - 1.0) > 0.02,
           $sformatf("wake-up, %.2f%% away at 90%% of the delay", 100.0 * (1.0 - amplitude / final_v)));
-    output_at(start_ns, RAIL_NS + SETTLE_NS, amplitude);
+    output_at(start_ns, delay, amplitude);
     check(magnitude(amplitude / final_v - 1.0) <= 0.02 + 1.0e-12,
-          $sformatf("wake-up, %.4f%% away at the wake-up delay", 100.0 * (1.0 - amplitude / final_v)));
+          $sformatf("wake-up, %.4f%% away at wake_ns plus the margin", 100.0 * (1.0 - amplitude / final_v)));
+    check(near(dut.delay_ns[FULL], delay), $sformatf("wake-up delay %.4f ns, hand %.4f ns", dut.delay_ns[FULL], delay));
 
-    output_at(start_ns, RAIL_NS + 10.0 * SETTLE_NS, amplitude);
-    check(magnitude(amplitude / final_v - 1.0) < 1.0e-9,
-          $sformatf("awake, rfout %.6f V against %.6f V by hand", amplitude, final_v));
+    output_at(start_ns, RAIL_NS + 10.0 * delay, amplitude);
+    check(near(amplitude, final_v), $sformatf("awake, rfout %.6f V against %.6f V by hand", amplitude, final_v));
     check(icc == SUPPLY_A + SLEEP_A, $sformatf("awake, icc %g A", icc));
 
     // GAIN AT EVERY CODE
-    for (int code = 0; code < 16; code++) begin
-      trim = code;
-      #1;
-      measure_gain_db(SMALL_V, gain_db);
-      check(magnitude(gain_db - hand_s21_db(code)) <= GAIN_TOLERANCE_DB,
-            $sformatf("code %0d, gain %.4f dB, hand %.4f dB", code, gain_db, hand_s21_db(code)));
-    end
-    trim = 4'd5;
-    #1;
+    check_codes(FULL);
 
     // BAND FUNCTIONS
-    check(magnitude(dut.s11_db(CARRIER_HZ, 0) - (-11.5 + hand_x(0) + 0.5 * hand_x(0) ** 2)) < 1.0e-9,
-          $sformatf("s11_db at code 0, %.4f dB", dut.s11_db(CARRIER_HZ, 0)));
-    check(magnitude(dut.nf_db(CARRIER_HZ, 15) - (3.0 - 0.5 * hand_x(15) + 0.25 * hand_x(15) ** 2)) < 1.0e-9,
-          $sformatf("nf_db at code 15, %.4f dB", dut.nf_db(CARRIER_HZ, 15)));
+    check(near(dut.s11_db(FULL, CARRIER_HZ, 0), -11.5 + hand_x(0) + 0.5 * hand_x(0) ** 2),
+          $sformatf("full band, s11_db at code 0, %.4f dB", dut.s11_db(FULL, CARRIER_HZ, 0)));
+    check(near(dut.nf_db(FULL, CARRIER_HZ, 15), 3.0 - 0.5 * hand_x(15) + 0.25 * hand_x(15) ** 2),
+          $sformatf("full band, nf_db at code 15, %.4f dB", dut.nf_db(FULL, CARRIER_HZ, 15)));
     check(!dut.band_reported, "carrier inside the band, nothing reported");
 
     // COMPRESSION
-    measure_gain_db(SMALL_V, small_db);
-    measure_gain_db(VIP3_V / 10.0, gain_db);
-    expected = 20.0 * $log10(1.0 - 0.01);
-    check(magnitude(gain_db - small_db - expected) <= GAIN_TOLERANCE_DB,
-          $sformatf("compression at vip3 / 10, %.4f dB, hand %.4f dB", gain_db - small_db, expected));
+    check_compression(FULL);
 
     // UNKNOWN INPUTS
-    rfin = 1.0e-3;
+    rfin = TONE_V;
     earlier = dut.unknown_inputs;
     pd = 1'bx;
     #1;
@@ -229,12 +312,28 @@ module jaslna_tb;
     check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "trim bit x gives NaN and is counted");
     trim = 4'd5;
     #1;
-    check(magnitude(magnitude(rfout) / final_v - 1.0) < 1.0e-9, "known trim restores the gain");
+    check(near(magnitude(rfout), final_v), "known trim restores the gain");
     earlier = dut.unknown_inputs;
     trim = 4'bz101;
     #1;
     check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "trim bit z gives NaN and is counted");
     trim = 4'd5;
+    #1;
+
+    earlier = dut.unknown_inputs;
+    lowband = 1'bx;
+    #1;
+    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "lowband = x gives NaN and is counted");
+    lowband = 1'b0;
+    #1;
+    check(near(magnitude(rfout), final_v) && !dut.changing,
+          "lowband back to its level restores the gain with no setting change");
+    earlier = dut.unknown_inputs;
+    lowband = 1'bz;
+    #1;
+    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "lowband = z gives NaN and is counted");
+    lowband = 1'b0;
+    #1;
 
     pd = 1'b1;
     #1;
@@ -243,6 +342,96 @@ module jaslna_tb;
     #1;
     check(rfout == 0.0 && icc == SLEEP_A && dut.unknown_inputs == earlier, "trim bit x with pd high is ignored");
     trim = 4'd5;
+    #1;
+
+    // LOWBAND IN SLEEP
+    lowband = 1'bx;
+    #1;
+    check(rfout == 0.0 && icc == SLEEP_A && dut.unknown_inputs == earlier, "lowband = x with pd high is ignored");
+    lowband = 1'b1;
+    #1;
+    check(rfout == 0.0 && icc == SLEEP_A && dut.unknown_inputs == earlier && dut.setting == FULL,
+          "lowband raised with pd high, still asleep and the setting untouched");
+    lowband = 1'b0;
+    #5;
+    lowband = 1'b1;
+    #5;
+
+    // WAKE-UP INTO THE LOW BAND
+    final_low_v = hand_output(LOW, 5, 0.0, TONE_V);
+    delay = (1.0 + WAKE_MARGIN) * WAKE_LOW_NS;
+    start_ns = $realtime;
+    pd = 1'b0;
+    output_at(start_ns, RAIL_LOW_NS - 0.001, amplitude);
+    check(amplitude == 0.0, "low band wake-up, rfout exactly 0 just before its rail_ns");
+    check(dut.setting == LOW && dut.wake_setting == LOW && !dut.changing,
+          "wakes into the low band set in sleep, with no setting change");
+    output_at(start_ns, 0.9 * delay, amplitude);
+    check(magnitude(amplitude / final_low_v - 1.0) > 0.02,
+          $sformatf("low band wake-up, %.2f%% away at 90%% of the delay", 100.0 * (1.0 - amplitude / final_low_v)));
+    output_at(start_ns, delay, amplitude);
+    check(magnitude(amplitude / final_low_v - 1.0) <= 0.02 + 1.0e-12,
+          $sformatf("low band wake-up, %.4f%% away at its wake_ns plus the margin",
+                    100.0 * (1.0 - amplitude / final_low_v)));
+    output_at(start_ns, RAIL_LOW_NS + 10.0 * delay, amplitude);
+    check(near(amplitude, final_low_v),
+          $sformatf("low band awake, rfout %.6f V against %.6f V by hand", amplitude, final_low_v));
+    check(icc == SUPPLY_LOW_A + SLEEP_A, $sformatf("low band awake, icc %g A", icc));
+
+    // LOW BAND TABLES
+    check_codes(LOW);
+    check(near(dut.s11_db(LOW, CARRIER_HZ, 0), -11.0 + 0.9 * hand_x(0) + 0.45 * hand_x(0) ** 2),
+          $sformatf("low band, s11_db at code 0, %.4f dB", dut.s11_db(LOW, CARRIER_HZ, 0)));
+    check(near(dut.s11_db(LOW, CARRIER_HZ, 12), -11.0 + 0.9 * hand_x(12) + 0.45 * hand_x(12) ** 2),
+          $sformatf("low band, s11_db at code 12, %.4f dB", dut.s11_db(LOW, CARRIER_HZ, 12)));
+    check(near(dut.nf_db(LOW, CARRIER_HZ, 15), 3.05 - 0.45 * hand_x(15) + 0.225 * hand_x(15) ** 2),
+          $sformatf("low band, nf_db at code 15, %.4f dB", dut.nf_db(LOW, CARRIER_HZ, 15)));
+    check(near(dut.nf_db(LOW, CARRIER_HZ, 2), 3.05 - 0.45 * hand_x(2) + 0.225 * hand_x(2) ** 2),
+          $sformatf("low band, nf_db at code 2, %.4f dB", dut.nf_db(LOW, CARRIER_HZ, 2)));
+    check_compression(LOW);
+
+    // CHANGE WHILE AWAKE, LOW TO FULL
+    rfin = TONE_V;
+    #1;
+    start_ns = $realtime + 10.0;
+    #(start_ns - $realtime);
+    lowband = 1'b0;
+    #(1.0e-6);
+    check(near(magnitude(rfout), hand_output(FULL, 5, STEP_FULL, TONE_V)) && dut.changing,
+          $sformatf("to the full band, the bias steps by %.2f at once (%.6f V)", STEP_FULL, magnitude(rfout)));
+    check(icc == SUPPLY_A + SLEEP_A, "to the full band, icc switches at once");
+    output_at(start_ns, 20.0, amplitude);
+    expected = hand_output(FULL, 5, hand_deviation(FULL, 20.0), TONE_V);
+    check(near(amplitude, expected), $sformatf("to the full band, 20 ns on, %.6f V, hand %.6f V", amplitude, expected));
+    output_at(start_ns, SWITCH_FULL_NS, amplitude);
+    expected = hand_output(FULL, 5, 0.02, TONE_V);
+    check(near(amplitude, expected),
+          $sformatf("to the full band, bias within 2%% at switch_ns (%.6f V, hand %.6f V)", amplitude, expected));
+    output_at(start_ns, 60.0 * SWITCH_FULL_NS, amplitude);
+    check(near(amplitude, final_v) && !dut.changing, "to the full band, settled on the full band's gain");
+
+    // CHANGE WHILE AWAKE, FULL TO LOW WITH A NEW CODE
+    // The chip moves lowband and trim together.
+    start_ns = $realtime + 10.0;
+    #(start_ns - $realtime);
+    lowband = 1'b1;
+    trim = 4'd7;
+    #(1.0e-6);
+    check(near(magnitude(rfout), hand_output(LOW, 7, STEP_LOW, TONE_V)),
+          $sformatf("to the low band at code 7, the bias steps by %.2f at once (%.6f V)", STEP_LOW, magnitude(rfout)));
+    output_at(start_ns, SWITCH_LOW_NS, amplitude);
+    expected = hand_output(LOW, 7, -0.02, TONE_V);
+    check(near(amplitude, expected),
+          $sformatf("to the low band, bias within 2%% at switch_ns (%.6f V, hand %.6f V)", amplitude, expected));
+    #(60.0 * SWITCH_LOW_NS);
+    rfin = -rfin;
+    #1;
+    check(near(magnitude(rfout), hand_output(LOW, 7, 0.0, TONE_V)) && !dut.changing,
+          "to the low band, settled on the low band's gain at code 7");
+    trim = 4'd5;
+    lowband = 1'b0;
+    #(60.0 * SWITCH_FULL_NS);
+    pd = 1'b1;
     #1;
 
     // NO IREF
@@ -258,34 +447,28 @@ module jaslna_tb;
     wait_awake();
     rfin = -rfin;
     #1;
-    check(magnitude(magnitude(rfout) / final_v - 1.0) < 1.0e-9, "iref back, the macro wakes");
+    check(near(magnitude(rfout), final_v), "iref back, the macro wakes");
 
     // SUPPLY RANGE
     check(!dut.vcc_reported, "vcc 1.8 V not reported");
     vcc = 1.9;
     #1;
-    check(dut.vcc_reported && magnitude(magnitude(rfout) / final_v - 1.0) < 1.0e-9,
-          "vcc 1.9 V reported, gain unchanged");
+    check(dut.vcc_reported && near(magnitude(rfout), final_v), "vcc 1.9 V reported, gain unchanged");
     vcc = 1.8;
 
     // HOLD OUTSIDE THE BAND
     check(hold.band_reported, "carrier above the band reported");
-    check(hold.s21_db(HOLD_CARRIER_HZ, 5) == HOLD_S21_DB && hold.s21_db(1.0e9, 5) == 14.0,
-          "end rows held outside the band");
+    check(hold.s21_db(FULL, HOLD_CARRIER_HZ, 5) == HOLD_S21_DB && hold.s21_db(FULL, 1.0e9, 5) == 14.0,
+          "full band, end rows held outside the band");
+    check(hold.s21_db(LOW, HOLD_CARRIER_HZ, 5) == HOLD_LOW_S21_DB && hold.s21_db(LOW, 1.0e9, 5) == 17.0,
+          "low band, end rows held outside the band");
 
     // NOISE
-    // Every input change draws one sample, so the residual over G is the added input noise.
-    sum_square = 0.0;
-    for (int k = 0; k < 20000; k++) begin
-      hold_rfin = (k % 2) ? 1.0e-9 : -1.0e-9;
-      #(0.01);
-      residual = hold_rfout / 10.0 ** (HOLD_S21_DB / 20.0) - hold_rfin;
-      sum_square += residual ** 2;
-    end
-    noise_rms = $sqrt(sum_square / 20000.0);
-    expected = $sqrt(1.380649e-23 * 290.0 * 50.0 * (10.0 ** (HOLD_NF_DB / 10.0) - 1.0) * NOISE_BW_HZ);
-    check(magnitude(noise_rms / expected - 1.0) < 0.03,
-          $sformatf("noise %.4g V rms, hand %.4g V rms", noise_rms, expected));
+    check_noise(HOLD_S21_DB, HOLD_NF_DB, "full band");
+    hold_lowband = 1'b1;
+    #1;
+    check(!hold.changing && hold.setting == LOW, "a bias step within 2% switches the setting at once");
+    check_noise(HOLD_LOW_S21_DB, HOLD_LOW_NF_DB, "low band");
 
     // SUMMARY
     if (failures == 0) begin

@@ -107,3 +107,23 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - low
      - K is taken from scikit-rf's Network.stability.
      - pytest (known two-port with known K and Delta)
+   * - 20
+     - The model's wake-up delay was the sum of two block runs and came out 20 to 40 ns shorter than the transistors' at typical, fast_hot and slow_hot, so a chip that times its first sample from the model would sample before the amplifier has settled.
+     - medium
+     - The model's delay must never be shorter than the transistors' at any corner, and at most 20% over it.
+     - model (model_wake_delay in the full band and model_wake_delay_low in the low band, at every corner)
+   * - 21
+     - The low band has about 3.5 dB more gain at the same current, so a -6 dBm tone at 4 GHz swings the collector as -2.5 dBm does in the full band, and Q4's Vce reaches about 1.50 to 1.65 V at fast_hot. No low-band bench applied a large signal.
+     - high
+     - The overdrive bench runs in both settings. The low band's largest input is -9.5 dBm, and the datasheet gives each setting's own.
+     - overdrive (overdrive_vce_low at -9.5 dBm and 4 GHz, every corner)
+   * - 22
+     - An hv PMOS within the switch node's capacitance budget has 55 to 90 ohm on, which moves with corner and code, so with one code for both settings the low band sits 0.7 to 0.9 dB under the full band's trim at slow_hot and a low seed misses 1 dB.
+     - medium
+     - The tester trims each setting and records both codes, and the chip applies the low band's code with lowband. The error that one code would leave is printed.
+     - trim (trim_s21_low at every corner, trim_s21_low_mismatch over 16 seeds at every corner, trim_one_code_low printed), switch (switch_gain, lowband and trim moved together)
+   * - 23
+     - An Rf switch of about 110 um at the Cf end of Rfb puts about half of its 0.33 pF on Q1's base through Cf, and full-band S11 at 10.6 GHz passes -8 dB at slow_hot.
+     - medium
+     - The switch sits at the collector end of Rfb, with its bulk on the collector, so nothing of it is on the Rf and Cf node. It is 60 um wide, because its on-resistance is part of its 1.03 kohm branch and a sixth of it moves Rf by only a few percent.
+     - rf (s11_band, s21_band and the low-band rows) on the extracted gain stage at every corner

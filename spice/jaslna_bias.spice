@@ -36,12 +36,14 @@ xmcb vbias clamp_cascode vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=
 * FIXED BRANCHES
 xmpfix pfix pfix vcc vcc sg13_hv_pmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 xmpfu pfix on_late vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpb2 vb2 pfix vcc vcc sg13_hv_pmos w=60u l=1u ng=3 ad=20.4p as=20.4p pd=122u ps=122u   ; 150 uA
+xmpb2 vb2 pfix vcc vcc sg13_hv_pmos w=120u l=1u ng=6 ad=40.8p as=40.8p pd=244u ps=244u   ; 300 uA, so Q2's base current moves vb2 little
 xmpb3 d3 pfix vcc vcc sg13_hv_pmos w=70u l=1u ng=7 ad=23.8p as=23.8p pd=142u ps=142u    ; 175 uA
 
 * CASCODE BIAS
 * vb2 is one Vbe plus the drop on R2, so Q1 keeps 0.4 V even at the highest code, where Q2's Vbe is largest.
-xr2 vb2 d2 vss rppd w=0.5u l=11.3u b=0          ; 6 kohm
+* The mirror keeps its headroom at 1.71 V, so vb2 no longer follows vcc and Q2 keeps 0.4 V at code 15
+* in the low band, where the collector sits lowest.
+xr2 vb2 d2 vss rppd w=0.5u l=3.77u b=0          ; 2.1 kohm
 xqd2 d2 d2 vss vss npn13G2 Nx=1
 xmcv2 vb2 clamp_cascode vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

@@ -23,11 +23,11 @@ CORNERS_FILE = ROOT / "signoff" / "corners.limits.toml"
 TRIM_SCRIPT = ROOT / "trim" / "jaslna_trim.tcl"
 
 # GAIN SETTINGS
-# signoff names a run with lowband high CORNER_lowband_1.0, beside the full band's CORNER.
+# signoff names a run with lowband high CORNER_lowband_1, beside the full band's CORNER.
 Setting = namedtuple("Setting", "title suffix band_ghz trim_ghz target")
 SETTINGS = {
     "full": Setting("Full band", "", (3.1, 10.6), 6.85, "target_db"),
-    "low": Setting("Low band", "_lowband_1.0", (3.1, 4.8), 4.0, "low_target_db"),
+    "low": Setting("Low band", "_lowband_1", (3.1, 4.8), 4.0, "low_target_db"),
 }
 
 CODE_COUNT = 16

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "doc" / "plot_datasheet.py"
 PLOTS = ["datasheet_s21_s11.png", "datasheet_nf.png", "datasheet_stability.png", "datasheet_trim.png",
          "datasheet_wake.png"]
-LOW = "_lowband_1.0"
+LOW = "_lowband_1"
 
 with open(ROOT / "signoff" / "corners.limits.toml", "rb") as handle:
     CORNERS = [corner["name"] for corner in tomllib.load(handle)["corner"]]

@@ -4,21 +4,16 @@ KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function rf trim wake iip3 overdrive model switch rules
 CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
-CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench) crossing-$(corner)-$(bench)-low))
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench)))
 LEAF ?=
 
 .PHONY: typical test unit model signoff pending layout plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
-# MAIN JOB, every bench at the typical corner, and the low band's benches with lowband high
-LOW_BENCHES := rf trim wake iip3 overdrive model
-
-typical: $(addprefix typical-,$(BENCHES)) $(addprefix typical-low-,$(LOW_BENCHES))
+# MAIN JOB, every bench at the typical corner, in both gain settings where it has low-band rows
+typical: $(addprefix typical-,$(BENCHES))
 
 $(addprefix typical-,$(BENCHES)): typical-%: layout
 	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical --out build/typical/$*
-
-$(addprefix typical-low-,$(LOW_BENCHES)): typical-low-%: layout
-	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical --at lowband=1 --out build/typical/$*-low
 
 # LAYOUT, every drawn leaf into build/gds (LEAF=jaslna_gain draws one)
 layout:
@@ -40,19 +35,14 @@ model-params:
 	    cp build/signoff/jaslna/spec/model/$$corner/jaslna_params.txt model/params/$$corner.txt || exit 1; \
 	done
 
-# CROSSINGS, outside CI (make -j8 crossings); each run's output lands in build/crossings/CORNER-BENCH.txt,
-# and the low band's in build/crossings/CORNER-BENCH-low.txt
+# CROSSINGS, outside CI (make -k -j8 crossings, so that a missed row stops no other run); each run's output,
+# both gain settings, lands in build/crossings/CORNER-BENCH.txt
 crossings: $(CROSSING_RUNS)
 
-$(filter-out %-low,$(CROSSING_RUNS)): crossing-%: layout
+$(CROSSING_RUNS): crossing-%: layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/jaslna_crossings.toml $(lastword $(subst -, ,$*)) \
 	    --corner $(firstword $(subst -, ,$*)) --out build/crossings/$* > build/crossings/$*.txt
-
-$(filter %-low,$(CROSSING_RUNS)): crossing-%-low: layout
-	@mkdir -p build/crossings
-	$(SIGNOFF) sim crossings/jaslna_crossings.toml $(lastword $(subst -, ,$*)) \
-	    --corner $(firstword $(subst -, ,$*)) --at lowband=1 --out build/crossings/$*-low > build/crossings/$*-low.txt
 
 # TESTS, as CI runs them
 test: unit model layout signoff pending

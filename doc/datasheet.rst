@@ -1,7 +1,7 @@
 jaslna datasheet
 ================
 
-jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + |Av|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 300 ns.
+jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + |Av|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 400 ns. A second gain setting, selected by the lowband pin, gives the 3.1 to 4.8 GHz group 3.8 dB more gain at 4 GHz at the same current (typical, code 5).
 
 Block diagram
 -------------
@@ -15,17 +15,18 @@ Block diagram
                      └── vcc_rf ──────┬─────────────────┬────────────┘
                                       Lp 0.15 nH        │
                                       │                 │
-                                 jaslna_load (RL)       │
+                                 jaslna_load (RLa, RLb) │
                                       │ col             │
    rfin ── Lin 0.4 nH ──── jaslna_gain ────────────────┴── jaslna_buffer ── rfout
-                            Cin, Q1/Q2, Rf + Cf            Cc, Q3 follower, Q4 sink, Cout
+                            Cin, Q1/Q2, Rfa, Rfb + Cf      Cc, Q3 follower, Q4 sink, Cout
                                       │ vbias, vb2           │ vb3
                                jaslna_bias ──────────────────┘
                                1 to 8 PMOS mirror, Qb, vb2 and vb3 with their clamps
                                       │ pdac, pfix
                                jaslna_dac: unit array on nref, Inom (3 + code) / 8
                                       │ nref, t0..t3
-   iref, pd, trim[3:0] ──────── jaslna_sleep: input buffers, iref switch, sleep sequence
+   iref, pd, lowband, ───────── jaslna_sleep: input buffers, iref switch, sleep sequence,
+   trim[3:0]                    gain-setting switch drive
 
 The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the PDK's parametric cells. The load, the follower, the sleep logic and the supply header are schematic blocks, and the inductors are lumped parts outside the core.
 
@@ -59,6 +60,9 @@ Pins
    * - trim[3:0]
      - input
      - 1.8 V CMOS, bias trim code, binary, 5 is nominal
+   * - lowband
+     - input
+     - 1.8 V CMOS, high selects the gain setting for the 3.1 to 4.8 GHz group, low the full band
 
 The control pins drive gates only.
 
@@ -288,30 +292,31 @@ pd falling releases the clamps, closes the iref path, and lets a pull-down mirro
 Trim procedure
 --------------
 
-The production tester trims each part once, with the procedure in trim/jaslna_trim.tcl:
+The production tester trims each part once in each gain setting, with the procedure in trim/jaslna_trim.tcl:
 
 1. Power the part at 1.8 V with iref flowing and pd low.
-2. Measure S21 at 6.85 GHz, from a 50 ohm source into 50 ohm with 150 fF, at each of the 16 codes.
-3. Call ``::jaslna::trim::run PART MEASURE -record FILE``, where MEASURE is a command that returns S21 in dB for a code. It picks the code whose S21 lies nearest the typical value, 12.99 dB, and judges it.
-4. Program the returned code. A part whose best code still misses by more than 1 dB is returned as rejected and must not be shipped.
+2. With lowband low, measure S21 at 6.85 GHz, from a 50 ohm source into 50 ohm with 150 fF, at each of the 16 codes. With lowband high, measure S21 at 4 GHz at each code.
+3. Call ``::jaslna::trim::run_settings PART MEASURE -record FILE``, where MEASURE is a command that takes the setting (full or low) and a code and returns S21 in dB. In each setting it picks the code whose S21 lies nearest that setting's typical value, 12.75 dB at 6.85 GHz in the full band and 16.52 dB at 4 GHz in the low band (S21 at the typical corner and code 5), and judges it.
+4. Program both codes. The chip applies the low band's code whenever it raises lowband, so lowband and trim change together. A part whose best code still misses by more than 1 dB in either setting is returned as rejected and must not be shipped.
 
-Each part adds one line to the record: part, code, S21 at that code, S21 at code 5 and the status (trimmed or rejected). The procedure fails, and records nothing, on a measurement that is missing, not a number or not finite.
+Each part adds one line to the record: part, then code, S21 at that code and S21 at code 5 for the full band and again for the low band, and the status (trimmed or rejected). ``::jaslna::trim::run PART MEASURE -setting full|low`` trims one setting alone. The procedure fails, and records nothing, on a measurement that is missing, not a number or not finite.
 
 Real-number model
 -----------------
 
 model/jaslna.sv is a real-number SystemVerilog model of the macro for the receiver's simulations. It has the macro's pins, with rfin, rfout, vcc and iref as reals, and an extra real output icc for the current it draws from vcc. rfin is taken as the wave incident from a 50 ohm source, which is the pin voltage when the input is matched, and rfout as the voltage across the 50 ohm and 150 fF load, so rfout / rfin is S21 at the carrier. S11 and NF are reported, and S11 is not applied to rfin.
 
-Its behaviour is a handful of formulas in the parameters of one corner:
+Its behaviour is a handful of formulas in the parameters of one corner, held for each gain setting:
 
 - x = ln(I(code) / I(5)), with I the bias current at each code.
-- S21, S11 and NF in dB are q0 + q1 x + q2 x^2 at each frequency row, interpolated linearly in frequency.
-- A cubic set by IIP3 compresses the output, so the model's P1dB is 9.64 dB below its IIP3.
-- After pd falls, the output is zero until the rail has come up and then rises as 1 - exp(-t / tau), reaching 98% at the wake-up delay.
+- S21, S11 and NF in dB are q0 + q1 x + q2 x^2 at each frequency row, interpolated linearly in frequency, from the table of the setting that lowband selects.
+- A cubic set by each setting's IIP3 compresses the output, so the model's P1dB is 9.64 dB below its IIP3.
+- After pd falls, the output is zero until the rail has come up and then rises as 1 - exp(-t / tau), reaching 98% at the wake-up delay. The delay is the characterised one times 1.1 (the WAKE_MARGIN parameter), so a chip that times its first sample from the model never samples before the transistors have settled.
+- A change of lowband while awake switches the tables at once, and the bias current steps and settles as the block run measured (switch_step and switch_ns in the parameter file). lowband is ignored in sleep and read at wake-up.
 - pd high gives no output and the sleep current.
-- An unknown or floating pd, or an unknown trim bit while pd is low, gives NaN at rfout and icc and an error message. A missing iref gives no output and a warning.
+- An unknown or floating pd, or an unknown trim bit or lowband while pd is low, gives NaN at rfout and icc and an error message. A missing iref gives no output and a warning.
 
-The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone, and the wake-up of the supply and bias and of the gain stage. In each block run the neighbouring blocks that it leaves out are stood in for by what their own runs measured, the DAC's current as a sink into the mirror and the header as its on-resistance. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both.
+The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15 in both settings, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone in both settings, and one wake-up run in which the pins, sleep logic, supply, DAC, mirror, gain stage and buffer wake together. In each block run the neighbouring blocks that it leaves out are stood in for by what their own runs measured: the DAC's current as a sink into the mirror, the header as its on-resistance, and the sleep block's switch-gate inverters as their measured output resistance, because the gates are not at RF ground and an ideal gate drive reads 0.3 dB high at 6.85 GHz. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both. The bench also runs the whole macro's wake-up in its own setting, to hold the model's delay to the transistors'.
 
 .. list-table:: Model against the extracted macro, same run
    :header-rows: 1
@@ -359,7 +364,7 @@ The parameters come from block simulations at each corner, made by bench/model.t
 
 The specification's limit on the difference is 0.5 dB at every corner. The code law is a quadratic in ln I through the currents of codes 0, 5 and 15. Against the trim bench's sweep of all 16 codes on the whole macro in the same run, the model's S21 at 6.85 GHz lies within 0.031 dB at every code and corner. The model's wake-up delay is the sum of two block runs (the rail coming up far enough to release Q1's base clamp, then Q1's settling behind Rb), and it lies 20 to 40 ns short of the transistors at three corners and 61 ns long at slow_cold. The model's IIP3 comes from a two-tone of the signal-path blocks at each corner, and agrees with the macro's two-tone at typical within 0.02 dB. Its sleep current is the supply block's state before its first wake-up (0.0003 uA at typical, 0.06 uA at fast_hot), which is below the transistor figure taken 1 us after sleep entry.
 
-To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the run named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
+To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the run named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
 
 Plots
 -----

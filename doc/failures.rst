@@ -73,3 +73,18 @@ Collector swing at the largest input
 - Failed: in overdrive bench runs on the extracted core, with a 6.85 GHz tone of 0 dBm available at the trimmed code, Q2's Vce reached 1.57 V and Q4's 1.54 V at fast_hot. At -5 dBm Q4 still reached 1.46 V there, 40 mV short of the limit, while every other corner stayed below 1.27 V.
 - Cause: the cascode collector and the follower's emitter swing with the output, and Q4's Vce (e3 less e4) follows the follower's swing. At fast_hot it rises by about 80 mV a dB of input above -6 dBm.
 - Fix: the datasheet allows at most -6 dBm at the input, where the highest Vce is 1.37 V (Q4, fast_hot), and the overdrive bench holds every HBT under 1.5 V at that level at every corner.
+
+Low band's input match at 3.1 GHz
+---------------------------------
+
+- Failed: with the planned 48 ohm RLa and 680 ohm Rfa the low band gave 15.75 dB at 4 GHz and code 5 at typical, short of its 16 dB row. Raising the feedback to 800 ohm with a 52 ohm load brought the gain to 16.7 dB, but S11 at slow_cold then reached -9.36 dB at 3.1 GHz against the low band's -10 dB row (`signoff sim ... rf --at lowband=1 --schematic`, 24 December).
+- Cause: Q1's base looks like about 75 ohm in parallel with 255 fF in the low band, since the stage gain rises with RL and Rf together. At 3.1 GHz that capacitance leaves -33 ohm of reactance, and 4 pF of Cin adds another -12.8 ohm against Lin's +7.8 ohm.
+- Fix: Cin from 4 to 6 pF, and the trim target set from the low band's own typical value (16.55 dB), so slow_cold trims to code 5 instead of 4. In the `make signoff` run of 24 December, 12:38 UTC, S11 is at most -10.04 dB (slow_cold) and S21 at least 16.10 dB (fast_hot) from 3.1 to 4.8 GHz, extracted.
+
+Low band's lowest Vce at code 15
+--------------------------------
+
+- Failed: with the low band's 52 ohm load, the lowest Vce at code 15 was 0.267 V at fast_hot and 0.351 V at typical (Q2), against 0.4 V, on the extracted core (`signoff sim ... wake --at lowband=1`, 24 December).
+- Cause: vb2 came from a 150 uA PMOS mirror into 6 kohm and a diode. The mirror sat at its headroom, so vb2 followed vcc (1.29 V at slow_hot, 1.52 V at fast_hot, code 15), and Q2's base current, up to 70 uA, was taken from that node. Q2's Vce was then about 1.23 V less I RL at every corner, and at slow_hot the collector left only 66 mV over 0.4 V on each of Q1 and Q2.
+- Three attempts on the schematic each mended one corner by breaking another: a 54 ohm load with the bias as drawn (0.24 V at fast_hot), R2 at 4 kohm (Q1 at 0.27 V at slow_hot), and a mirror of twice the width at half the current density with R2 at 4.5 kohm (Q1 at 0.32 V at slow_hot). Their records are in signoff/attempts/.
+- Fix: the vb2 mirror at twice the width and 300 uA, with R2 at 2.1 kohm, so the mirror keeps its headroom at 1.71 V and Q2's base current moves vb2 little. In the `make signoff` run of 24 December, 12:38 UTC, the lowest Vce at codes 0, 5 and 15 is 0.416 V in the low band and 0.417 V in the full band (Q1, slow_cold, code 15), extracted.

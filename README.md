@@ -1,6 +1,6 @@
 # jaslna
 
-jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode with an rppd resistor fed back from collector to base, which sets a real 50 ohm input (Rf = Rs (1 + |Av|)) while the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower complete it. A power-down pin puts it to sleep at tens of nanoamperes, and it wakes into specification within 500 ns.
+jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode with an rppd resistor fed back from collector to base, which sets a real 50 ohm input (Rf = Rs (1 + |Av|)) while the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower complete it. A power-down pin puts it to sleep at tens of nanoamperes, and it wakes into specification within 500 ns. The lowband pin selects a second gain setting for the 3.1 to 4.8 GHz group: hv PMOS switches open one of the two load branches and one of the two feedback branches, which gives 3.8 dB more gain at 4 GHz at the same current at typical, with the input still matched.
 
 Every block is hand-written SPICE on the kit's devices. The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the kit's parametric cells by one KLayout script, and the macro's benches simulate their extracted netlists. The load, the follower, the sleep logic and the supply header are still simulated from their schematics.
 
@@ -12,57 +12,99 @@ Every block is hand-written SPICE on the kit's devices. The gain stage, the trim
                    └── vcc_rf ──────┬─────────────────┬────────────┘
                                     Lp 0.15 nH        │
                                     │                 │
-                               jaslna_load (RL)       │
+                               jaslna_load (RLa, RLb) │
                                     │ col             │
  rfin ── Lin 0.4 nH ──── jaslna_gain ────────────────┴── jaslna_buffer ── rfout
-                          Cin, Q1/Q2, Rf + Cf            Cc, Q3 follower, Q4 sink, Cout
+                          Cin, Q1/Q2, Rfa, Rfb + Cf      Cc, Q3 follower, Q4 sink, Cout
                                     │ vbias, vb2           │ vb3
                              jaslna_bias ──────────────────┘
                              1 to 8 PMOS mirror, Qb, vb2 and vb3 with their clamps
                                     │ pdac, pfix
                              jaslna_dac: unit array on nref, Inom (3 + code) / 8
                                     │ nref, t0..t3
- iref, pd, trim[3:0] ──────── jaslna_sleep: input buffers, iref switch, sleep sequence
+ iref, pd, lowband, ───────── jaslna_sleep: input buffers, iref switch, sleep sequence,
+ trim[3:0]                    gain-setting switch drive
 ```
 
 ## Results
 
-From `make signoff` on 24 December 2026 (06:17 UTC), which runs `signoff run` (signoff 1.6c) on every configuration in signoff/, at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner. signoff/jaslna.toml and every leaf configuration end SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots.
+From `make signoff` on 24 December 2026 (12:38 UTC, at commit fdca0f4), which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner in each setting. The run passed all 41 spec rows. Its fault check stopped on the wake-overshoot fault, whose patch context still had the gain stage's old instance line. The patch was mended in the next commit, and the CI run on a clean clone checks all four faults. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots.
+
+### Full band (lowband low)
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 12.98 dB | typical |
-| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 12.93 dB | slow_hot |
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.74 dB | slow_hot |
-| S11, greatest in band | at most -8 dB | -10.04 dB | slow_hot |
-| NF, greatest in band | at most 5 dB | 3.19 dB | slow_hot |
-| Gain flatness (printed) | | 0.26 dB | fast_hot |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 13.1 | typical |
-| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.60 | fast_hot |
-| S21 at 6.85 GHz after trim, less typical | within 1 dB | 0.16 dB | slow_cold |
-| The same over 16 mismatch samples at every corner (own row) | within 1 dB | -0.24 dB | typical |
-| S21 at code 5 before trim, less typical (printed) | | -1.76 dB | slow_hot |
-| Settling to 2% after enable | at most 500 ns | 274 ns | slow_cold |
+| Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 12.73 dB | typical |
+| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 12.73 dB | typical |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.31 dB | slow_hot |
+| S11, greatest in band | at most -8 dB | -10.54 dB | slow_cold |
+| NF, greatest in band | at most 5 dB | 3.26 dB | slow_hot |
+| Gain flatness (printed) | | 0.70 dB | slow_hot |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 15.5 | slow_hot |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.50 | fast_hot |
+| S21 at 6.85 GHz after trim, less typical | within 1 dB | 0.18 dB | fast_hot |
+| The same over 16 mismatch samples at every corner (own row) | within 1 dB | 0.25 dB | slow_cold |
+| S21 at code 5 before trim, less typical (printed) | | -1.12 dB | slow_hot |
+| Settling to 2% after enable | at most 500 ns | 298 ns | slow_cold |
 | Sleep supply current | at most 5 uA | 0.075 uA | fast_hot |
-| Power, enable on | at most 24 mW | 21.6 mW | typical |
-| Highest Vce of any HBT | at most 1.5 V | 1.04 V | slow_hot |
-| Lowest Vce of any HBT while awake, codes 0, 5 and 15 (own row) | at least 0.4 V | 0.43 V | slow_hot |
-| Q1 current overshoot at wake-up (own row) | at most 100% | 73% | fast_hot |
+| Power, enable on | at most 24 mW | 21.7 mW | typical |
+| Highest Vce of any HBT | at most 1.5 V | 1.13 V | slow_cold |
+| Lowest Vce of any HBT while awake, codes 0, 5 and 15 (own row) | at least 0.4 V | 0.417 V | slow_cold |
+| Q1 current overshoot at wake-up (own row) | at most 100% | 12.7% | fast_hot |
 | Highest HBT base voltage in sleep | at most 0.1 V | 0.030 V | slow_hot |
-| Highest Vce of any HBT with a -6 dBm tone at 6.85 GHz (own row) | at most 1.5 V | 1.37 V | fast_hot |
-| Compression of that tone (printed) | | 14.5 dB | slow_cold |
-| Model against the extracted macro, \|S21 difference\| at 6.85 GHz | at most 0.5 dB | 0.017 dB | fast_hot |
+| Highest Vce of any HBT with a -6 dBm tone at 6.85 GHz (own row) | at most 1.5 V | 1.36 V | fast_hot |
+| Compression of that tone (printed) | | 13.8 dB | slow_cold |
+| Model against the extracted macro, \|S21 difference\| at 6.85 GHz | at most 0.5 dB | 0.023 dB | slow_cold |
+| Model's wake-up delay less the transistors', in % of theirs (own row) | 0 to 20% | 10.4% | fast_hot |
 | Bias current step between adjacent codes, through the pins (own row) | at least 0.5 LSB | 0.84 LSB | slow_hot |
 | LU.b violations, own script, every drawn leaf | 0 | 0 | |
 | Wide-line spacing violations, own script | 0 | 0 | |
-| IIP3, two tones (printed) | | -10.5 dBm | typical |
-| Input P1dB (printed) | | -20.0 dBm | typical |
-| Stretch: S11 at most -10 dB | | -10.04 dB, met | slow_hot |
-| Stretch: NF at most 4 dB | | 3.19 dB, met | slow_hot |
+| IIP3, two tones (printed) | | -10.2 dBm | typical |
+| Input P1dB (printed) | | -19.8 dBm | typical |
+| Stretch: S11 at most -10 dB | | -10.54 dB, met | slow_cold |
+| Stretch: NF at most 4 dB | | 3.26 dB, met | slow_hot |
 
-The trim procedure picks code 5 at typical and slow_cold, 6 at fast_hot and 12 at slow_hot. Over the 16 mismatch samples it picks 4 to 6 at typical, 4 and 5 at slow_cold, 5 and 6 at fast_hot, and 11 to 14 at slow_hot. Before trim, S21 at code 5 spreads from 12.66 to 13.38 dB over the samples at typical.
+### Low band (lowband high, own rows)
 
-The model's S21 comes from block runs at each corner (bench/model.tcl), never from the whole macro, and lies within 0.005 dB of the extracted macro at typical, 0.001 dB at slow_cold, 0.017 dB at fast_hot and 0.0003 dB at slow_hot. The largest RF input that the datasheet allows, -6 dBm, is set by the follower's sink, whose Vce reaches 1.37 V there at fast_hot. CI's planted faults are a sleep-sequencing slip (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count) and crossed trim-bit buffers (caught by the bias step row of the model bench).
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| S21, least from 3.1 to 4.8 GHz | at least 16 dB | 16.10 dB | fast_hot |
+| S11, greatest from 3.1 to 4.8 GHz | at most -10 dB | -10.04 dB | slow_cold |
+| NF, greatest from 3.1 to 4.8 GHz | at most 3 dB | 2.57 dB | slow_hot |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 13.3 | typical |
+| \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.47 | fast_hot |
+| S21 at 4 GHz after the low band's trim, less its typical value | within 1 dB | -0.19 dB | fast_hot |
+| The same over 16 mismatch samples at every corner | within 1 dB | -0.22 dB | fast_hot |
+| Settling to 2% after enable | at most 500 ns | 360 ns | slow_cold |
+| Lowest Vce of any HBT while awake, codes 0, 5 and 15 | at least 0.4 V | 0.416 V | slow_cold |
+| Highest Vce of any HBT, sleep, wake-up and operation | at most 1.5 V | 1.13 V | slow_hot |
+| Power, enable on | at most 24 mW | 21.7 mW | typical |
+| Sleep supply current | at most 5 uA | 0.078 uA | fast_hot |
+| Highest HBT base voltage in sleep | at most 0.1 V | 0.029 V | slow_hot |
+| Highest Vce with a -9.5 dBm tone at 4 GHz | at most 1.5 V | 1.42 V | fast_hot |
+| Model against the extracted macro, \|S21 difference\| at 4 GHz | at most 0.5 dB | 0.011 dB | fast_hot |
+| Model's wake-up delay less the transistors', in % of theirs | 0 to 20% | 10.0% | slow_cold |
+| Gain 200 ns after lowband and trim change together, less the new setting's S21, both directions | within 0.5 dB | -0.089 dB | slow_cold |
+| Highest Vce of any HBT during that change | at most 1.5 V | 1.06 V | slow_cold |
+| Flatness from 3.1 to 4.8 GHz (printed) | | 0.63 dB | slow_hot |
+| S21 at 6.85 GHz (printed) | | 15.48 dB | fast_hot |
+| S21 at 10.6 GHz (printed) | | 14.40 dB | slow_hot |
+| Error that one code for both settings would leave at 4 GHz (printed) | | -0.70 dB | slow_hot |
+| Compression at -9.5 dBm (printed) | | 13.3 dB | slow_cold |
+| IIP3, two tones at 4.00 and 4.05 GHz (printed) | | -13.0 dBm | typical |
+
+The trim procedure picks these codes in the full band (6.85 GHz, target 12.75 dB) and the low band (4 GHz, target 16.52 dB):
+
+| Corner | Full band | Low band | Full band over 16 samples | Low band over 16 samples |
+|---|---|---|---|---|
+| typical | 5 | 5 | 4 to 6 | 4 to 6 |
+| slow_cold | 5 | 5 | 4 to 6 | 4 to 6 |
+| fast_hot | 6 | 5 | 5 to 7 | 4 to 6 |
+| slow_hot | 8 | 12 | 7 to 9 | 10 to 13 |
+
+Before trim, S21 at code 5 spreads from 12.30 to 13.25 dB over the samples at typical in the full band, and from 16.11 to 16.99 dB at 4 GHz in the low band. With one code for both settings, the low band would sit 0.57 to 0.85 dB under its target at slow_hot over the samples, which is why the tester records two codes.
+
+The model's S21 comes from block runs at each corner (bench/model.tcl), never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.36 V and 1.42 V there at fast_hot. CI's planted faults are a sleep-sequencing slip (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers (caught by the bias step row of the model bench) and switch gates driven in the wrong phase (caught by the low band's S21 row).
 
 ## Drawn leaves
 
@@ -84,7 +126,7 @@ The pictures are drawn from the GDS by layout/plot_layout.py (`make plots`).
 
 ## Use
 
-The main job runs every testbench of the macro at the typical corner:
+The main job runs every testbench of the macro at the typical corner, in both gain settings where a bench has low-band rows (signoff runs a bench once for each lowband value that its rows name):
 
     make typical
 
@@ -96,7 +138,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
-`make -j8 crossings` runs the trim, rf and wake benches at five crossings of the specification's ranges that the locked corners leave out, from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
+`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
 
 ## Tools
 
@@ -113,18 +155,19 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | iref | input | 50 uA at 27 C, PTAT, into the pin, compliance 0.5 V to vcc; it must flow whenever pd is low |
 | pd | input | high puts the macro to sleep |
 | trim[3:0] | input | bias trim code, binary, 5 is nominal; the bias is Inom (3 + code) / 8 |
+| lowband | input | high selects the gain setting for the 3.1 to 4.8 GHz group, low the full band; the chip applies the low band's own trim code with it |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top level jaslna.spice; spice/dac_units.py types out the DAC's unit array and holds its placement |
-| bench/ | ngspice decks (wake, iip3 and one for each drawn leaf), Tcl command testbenches (function, rf, trim, overdrive, model) and the tcltest cases of their measurements |
+| bench/ | ngspice decks (wake, iip3 and one for each drawn leaf), Tcl command testbenches (function, rf, trim, overdrive, model, switch) and the tcltest cases of their measurements |
 | model/ | the real-number SystemVerilog model, its Icarus testbench and probe, and the parameter files of the four corners |
 | layout/ | the KLayout script that draws the core, the own rule script (LU.b and wide-line spacing) and the plot script |
 | trim/ | the production trim procedure and its tcltest suite |
 | measure/ | S-parameter, stability and noise-figure measurement code, and the composition of the model's parameters from block two-ports |
-| signoff/ | the configurations, the locked limits (copies) and the pending list |
+| signoff/ | the configurations, the locked limits (copies), the pending list, and in attempts/ the records of three attempts at the low band's lowest Vce before the cascode bias was changed |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | pytest checks, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet with its plots and plot script, design review table, design failure notes, crossings record and layout pictures |

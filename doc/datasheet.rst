@@ -97,15 +97,22 @@ Operating conditions
      -
      - vcc
      - V
-   * - RF input, available from 50 ohm at 6.85 GHz
+   * - RF input, available from 50 ohm, full band
      -
      -
      - -6
      - dBm
+   * - RF input, available from 50 ohm, low band
+     -
+     -
+     - -9.5
+     - dBm
 
 iref must flow whenever pd is low. Without it the header never turns on and the macro stays asleep, so a missing reference costs gain, not the device. The chip may leave iref on in sleep, since the open switch lets its source saturate at vcc.
 
-The largest RF input is set by the collector voltages, not by linearity. At -6 dBm the highest Vce of any HBT is 1.37 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 11 to 14.5 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm.
+The largest RF input is set by the collector voltages, not by linearity. In the full band, at -6 dBm and 6.85 GHz, the highest Vce of any HBT is 1.36 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 10.6 to 13.8 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In earlier runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm. The low band has 3.8 dB more gain, so its largest input is -9.5 dBm, where Q4's Vce reaches 1.42 V at fast_hot with a 4 GHz tone (make signoff run of 24 December, 12:38 UTC, extracted).
+
+The gain setting may be changed while the macro is awake. The chip moves lowband and the trim pins together, to the code recorded for the new setting, and the gain is within 0.1 dB of the new setting's small-signal S21 200 ns later in both directions at every corner. lowband is ignored in sleep, and the macro wakes into either setting.
 
 External parts
 --------------
@@ -131,7 +138,9 @@ Both are simulated as an L with a series R set by the stated Q. A lower Q costs 
 Electrical characteristics
 --------------------------
 
-The figures below are from the `make signoff` run of 24 December 2026, 06:17 UTC, which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure. RF figures are at the code that the trim procedure picked at each corner (5, 5, 6 and 12). "Extracted" means the transistor-level macro with jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap simulated from their extracted layouts and the other leaves from their schematics. Band figures are the worst in 3.1 to 10.6 GHz at each corner.
+The figures below are from the `make signoff` run of 24 December 2026, 12:38 UTC, which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim of each setting. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure. RF figures are at the code that the trim procedure picked at each corner in that setting (full band 5, 5, 6 and 8, low band 5, 5, 5 and 12). "Extracted" means the transistor-level macro with jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap simulated from their extracted layouts and the other leaves from their schematics. The n-well of the Rf switch on the collector is not extracted, because the PDK's extraction has no n-well to substrate capacitance. An estimate of 20 fF there moved the gain stage's own S21 at slow_hot by 0.02 dB.
+
+Full band, lowband low:
 
 .. list-table::
    :header-rows: 1
@@ -143,118 +152,106 @@ The figures below are from the `make signoff` run of 24 December 2026, 06:17 UTC
      - Max
      - Unit
      - Source
-   * - S21, least in band
-     - 12.74
-     - 12.80
-     - 13.00
-     - dB
-     - extracted
-   * - S21, greatest in band
-     - 12.96
-     - 13.02
-     - 13.17
+   * - S21, least from 3.1 to 10.6 GHz
+     - 12.31
+     - 12.55
+     - 12.78
      - dB
      - extracted
    * - Gain flatness, greatest less least S21 in band
-     - 0.17
+     - 0.16
      - 0.22
-     - 0.26
+     - 0.70
      - dB
      - extracted
    * - S21 at 6.85 GHz after trim, corners and 16 samples at each
+     - 12.53
      - 12.75
-     - 12.99
-     - 13.20
+     - 13.00
      - dB
      - extracted
    * - S11, greatest in band
-     - -12.01
-     - -11.65
-     - -10.04
+     - -11.49
+     - -11.15
+     - -10.54
      - dB
      - extracted
    * - NF, greatest in band, source at 290 K
-     - 2.19
-     - 2.50
-     - 3.19
+     - 2.28
+     - 2.59
+     - 3.26
      - dB
      - extracted
    * - Rollett K, least from 0.5 to 20 GHz
-     - 13.1
-     - 13.1
-     - 13.5
+     - 15.5
+     - 15.7
+     - 16.1
      - 
      - extracted
    * - \|Delta\|, greatest from 0.5 to 20 GHz
-     - 0.49
-     - 0.54
-     - 0.60
+     - 0.39
+     - 0.45
+     - 0.50
      - 
      - extracted
    * - Input IP3, two tones at 6.85 and 6.90 GHz
      - 
-     - -10.5
+     - -10.2
      - 
      - dBm
      - extracted, typical only
    * - Input 1 dB compression point at 6.85 GHz
      - 
-     - -20.0
+     - -19.8
      - 
      - dBm
      - extracted, typical only
    * - Gain compression of a -6 dBm tone at 6.85 GHz
-     - 11.1
-     - 12.6
-     - 14.5
+     - 10.6
+     - 12.0
+     - 13.8
      - dB
      - extracted
    * - Highest Vce of any HBT with a -6 dBm tone
-     - 1.14
-     - 1.21
-     - 1.37
+     - 1.12
+     - 1.20
+     - 1.36
      - V
      - extracted
    * - Power with pd low, code 5
-     - 15.7
-     - 21.6
-     - 27.5
+     - 15.8
+     - 21.7
+     - 27.6
      - mW
      - extracted
    * - Supply current in sleep, 1.0 to 1.4 us after pd rises, codes 0, 5 and 15
      - 0.013
      - 0.017
-     - 0.160
-     - uA
-     - extracted
-   * - iref pin current in sleep
-     - 0
-     - 0.000001
-     - 0.0002
+     - 0.159
      - uA
      - extracted
    * - Wake-up, pd falling to Q1's collector current within 2%, codes 0, 5 and 15
-     - 158
-     - 230
-     - 274
+     - 154
+     - 194
+     - 298
      - ns
      - extracted
    * - Q1's current overshoot during wake-up, codes 0, 5 and 15
-     - 0.04
-     - 8.9
-     - 73
+     - 0
+     - 0.8
+     - 12.7
      - %
      - extracted
    * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
-     - 0.90
      - 0.95
-     - 1.05
+     - 1.10
+     - 1.13
      - V
      - extracted
    * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
-     - 0.43
-     - 0.71
-     - 0.76
+     - 0.417
+     - 0.494
+     - 0.556
      - V
      - extracted
    * - Highest HBT base voltage in sleep
@@ -266,7 +263,7 @@ The figures below are from the `make signoff` run of 24 December 2026, 06:17 UTC
    * - Trim code picked, corners and 16 samples at each
      - 4
      - 5
-     - 14
+     - 9
      - 
      - extracted
    * - Bias current step between adjacent codes
@@ -276,11 +273,158 @@ The figures below are from the `make signoff` run of 24 December 2026, 06:17 UTC
      - LSB
      - extracted
    * - Model against transistors, \|S21 difference\| at 6.85 GHz and the picked code
-     - 0.0003
-     - 0.005
+     - 0.006
      - 0.017
+     - 0.023
      - dB
      - model and extracted
+
+Low band, lowband high:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - S21, least from 3.1 to 4.8 GHz
+     - 16.10
+     - 16.26
+     - 16.28
+     - dB
+     - extracted
+   * - Gain flatness, greatest less least S21 from 3.1 to 4.8 GHz
+     - 0.47
+     - 0.54
+     - 0.63
+     - dB
+     - extracted
+   * - S21 at 4 GHz after trim, corners and 16 samples at each
+     - 16.30
+     - 16.52
+     - 16.71
+     - dB
+     - extracted
+   * - S21 at 6.85 GHz
+     - 15.48
+     - 15.60
+     - 15.61
+     - dB
+     - extracted
+   * - S21 at 10.6 GHz
+     - 14.40
+     - 14.64
+     - 14.64
+     - dB
+     - extracted
+   * - S11, greatest from 3.1 to 4.8 GHz
+     - -12.67
+     - -10.60
+     - -10.04
+     - dB
+     - extracted
+   * - NF, greatest from 3.1 to 4.8 GHz, source at 290 K
+     - 1.79
+     - 2.00
+     - 2.57
+     - dB
+     - extracted
+   * - Rollett K, least from 0.5 to 20 GHz
+     - 13.3
+     - 13.3
+     - 13.7
+     - 
+     - extracted
+   * - \|Delta\|, greatest from 0.5 to 20 GHz
+     - 0.38
+     - 0.43
+     - 0.47
+     - 
+     - extracted
+   * - Input IP3, two tones at 4.00 and 4.05 GHz
+     - 
+     - -13.0
+     - 
+     - dBm
+     - extracted, typical only
+   * - Gain compression of a -9.5 dBm tone at 4 GHz
+     - 9.3
+     - 11.1
+     - 13.3
+     - dB
+     - extracted
+   * - Highest Vce of any HBT with a -9.5 dBm tone
+     - 1.21
+     - 1.26
+     - 1.42
+     - V
+     - extracted
+   * - Power with pd low, code 5
+     - 15.8
+     - 21.7
+     - 27.6
+     - mW
+     - extracted
+   * - Supply current in sleep, codes 0, 5 and 15
+     - 0.011
+     - 0.018
+     - 0.181
+     - uA
+     - extracted
+   * - Wake-up into the low band, codes 0, 5 and 15
+     - 139
+     - 241
+     - 360
+     - ns
+     - extracted
+   * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
+     - 0.92
+     - 1.05
+     - 1.13
+     - V
+     - extracted
+   * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
+     - 0.416
+     - 0.476
+     - 0.476
+     - V
+     - extracted
+   * - Trim code picked, corners and 16 samples at each
+     - 4
+     - 5
+     - 13
+     - 
+     - extracted
+   * - S21 at 4 GHz at the full band's code, less the low band's target (one code for both), corners and samples
+     - -0.85
+     - 0.00
+     - 0.31
+     - dB
+     - extracted
+   * - Gain 200 ns after lowband and trim change together, less the new setting's S21, both directions
+     - -0.089
+     - -0.066
+     - -0.021
+     - dB
+     - extracted
+   * - Highest Vce of any HBT within 200 ns of a setting change
+     - 0.94
+     - 1.02
+     - 1.06
+     - V
+     - extracted
+   * - Model against transistors, \|S21 difference\| at 4 GHz and the picked code
+     - 0.0002
+     - 0.001
+     - 0.011
+     - dB
+     - model and extracted
+
+In both tables the lowest Vce is taken over codes 0, 5 and 15 at each corner, so its max column is the highest of the corners' lowest figures.
 
 Power-down and wake-up
 ----------------------
@@ -373,19 +517,19 @@ The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the o
 
 .. figure:: datasheet_s21_s11.png
 
-   S21 and S11 from 0.5 to 20 GHz, extracted, every corner. The band is shaded.
+   S21 and S11 from 0.5 to 20 GHz, extracted, every corner, full band above and low band below. Each setting's band is shaded.
 
 .. figure:: datasheet_nf.png
 
-   Noise figure in the band, extracted, every corner.
+   Noise figure in each setting's band, extracted, every corner.
 
 .. figure:: datasheet_stability.png
 
-   Rollett K and \|Delta\| from 0.5 to 20 GHz, extracted, every corner.
+   Rollett K and \|Delta\| from 0.5 to 20 GHz in both settings, extracted, every corner.
 
 .. figure:: datasheet_trim.png
 
-   S21 at 6.85 GHz against trim code, extracted, every corner. The circles mark the picked codes, and the dashed line is the trim target.
+   S21 against trim code, at 6.85 GHz in the full band and at 4 GHz in the low band, extracted, every corner. The circles mark the picked codes, and the dashed lines are the trim targets.
 
 .. figure:: datasheet_wake.png
 
@@ -395,7 +539,7 @@ The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`
 
 .. figure:: layout_gain.png
 
-   jaslna_gain, 14020 um2.
+   jaslna_gain, 17385 um2, with the Rf switch above the left end of the collector bus.
 
 .. figure:: layout_dac.png
 
@@ -403,7 +547,7 @@ The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`
 
 .. figure:: layout_bias.png
 
-   jaslna_bias, 9109 um2.
+   jaslna_bias, 9414 um2.
 
 .. figure:: layout_decap.png
 

@@ -28,7 +28,7 @@ Every block is hand-written SPICE on the kit's devices. The gain stage, the trim
 
 ## Results
 
-From `make signoff` on 24 December 2026 (12:38 UTC, at commit fdca0f4), which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner in each setting. The run passed all 41 spec rows. Its fault check stopped on the wake-overshoot fault, whose patch context still had the gain stage's old instance line. The patch was mended in the next commit, and the CI run on a clean clone checks all four faults. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots.
+From `make signoff` on 24 December 2026 (12:38 UTC, at commit fdca0f4), which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. RF rows are taken at the code that the trim procedure picks at each corner in each setting. The run passed all 41 spec rows. Its fault check stopped on the wake-overshoot fault, whose patch context still had the gain stage's old instance line. The patch was mended in the next commit. The CI run on a clean clone of commit 365b304 ended SIGNOFF PASS on every configuration, gave the same spec table line for line, and caught all four faults. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots.
 
 ### Full band (lowband low)
 
@@ -108,13 +108,13 @@ The model's S21 comes from block runs at each corner (bench/model.tcl), never fr
 
 ## Drawn leaves
 
-`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/LEAF.gds. Each drawn leaf has a configuration of its own (signoff/LEAF.toml) with zero DRC errors, an LVS match and one row on that block alone, from the same run.
+`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/LEAF.gds. Each drawn leaf has a configuration of its own (signoff/LEAF.toml) with zero DRC errors, an LVS match and one row on that block alone. The figures are from the CI run on a clean clone of commit 365b304, 24 December 2026, where each ended SIGNOFF PASS.
 
 | Leaf | Area | Extracted wiring | Row | Limit | Worst |
 |---|---|---|---|---|---|
-| jaslna_gain | 14020 um2 | 136 fF | S21 into a bench load at 6.85 GHz, no trim | at least 10.9 dB | 13.21 dB, slow_hot |
+| jaslna_gain | 17385 um2 | 162 fF | S21 into a bench load at 6.85 GHz, no trim | at least 10.9 dB | 13.48 dB, slow_hot |
 | jaslna_dac | 2107 um2 | 216 fF | smallest code step, 16 samples | at least 0.5 of Inom/8 | 0.85, slow_hot |
-| jaslna_bias | 9109 um2 | 309 fF | mirror ratio error, 16 samples | at most 3% | 1.06%, slow_cold |
+| jaslna_bias | 9414 um2 | 321 fF | mirror ratio error, 16 samples | at most 3% | 1.54%, slow_cold |
 | jaslna_decap | 45351 um2 | 65 fF | capacitance | at least 45 pF | 46.5 pF, fast_hot |
 
 ![jaslna_gain](doc/layout_gain.png)

@@ -462,7 +462,7 @@ Its behaviour is a handful of formulas in the parameters of one corner, held for
 
 The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15 in both settings, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone in both settings, and one wake-up run in which the pins, sleep logic, supply, DAC, mirror, gain stage and buffer wake together. In each block run the neighbouring blocks that it leaves out are stood in for by what their own runs measured: the DAC's current as a sink into the mirror, the header as its on-resistance, and the sleep block's switch-gate inverters as their measured output resistance, because the gates are not at RF ground and an ideal gate drive reads 0.3 dB high at 6.85 GHz. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both. The bench also runs the whole macro's wake-up in its own setting, to hold the model's delay to the transistors'.
 
-.. list-table:: Model against the extracted macro, same run
+.. list-table:: Model against the extracted macro, full band at 6.85 GHz, same run
    :header-rows: 1
 
    * - Corner
@@ -472,41 +472,36 @@ The parameters come from block simulations at each corner, made by bench/model.t
      - \|Difference\| (dB)
      - Wake-up, model (ns)
      - Wake-up at code 5, extracted (ns)
-     - IIP3, model (dBm)
    * - typical
      - 5
-     - 12.997
-     - 12.992
-     - 0.005
-     - 210
-     - 230
-     - -10.44
+     - 12.731
+     - 12.748
+     - 0.017
+     - 213
+     - 194
    * - slow_cold
      - 5
-     - 13.149
-     - 13.149
-     - 0.001
-     - 270
-     - 209
-     - -13.09
+     - 12.849
+     - 12.873
+     - 0.023
+     - 317
+     - 289
    * - fast_hot
      - 6
-     - 13.151
-     - 13.134
-     - 0.017
-     - 175
-     - 208
-     - -8.54
+     - 12.937
+     - 12.931
+     - 0.006
+     - 197
+     - 178
    * - slow_hot
-     - 12
-     - 12.947
-     - 12.947
-     - 0.0003
-     - 168
-     - 193
-     - -8.25
+     - 8
+     - 12.812
+     - 12.796
+     - 0.016
+     - 207
+     - 188
 
-The specification's limit on the difference is 0.5 dB at every corner. The code law is a quadratic in ln I through the currents of codes 0, 5 and 15. Against the trim bench's sweep of all 16 codes on the whole macro in the same run, the model's S21 at 6.85 GHz lies within 0.031 dB at every code and corner. The model's wake-up delay is the sum of two block runs (the rail coming up far enough to release Q1's base clamp, then Q1's settling behind Rb), and it lies 20 to 40 ns short of the transistors at three corners and 61 ns long at slow_cold. The model's IIP3 comes from a two-tone of the signal-path blocks at each corner, and agrees with the macro's two-tone at typical within 0.02 dB. Its sleep current is the supply block's state before its first wake-up (0.0003 uA at typical, 0.06 uA at fast_hot), which is below the transistor figure taken 1 us after sleep entry.
+In the low band at 4 GHz the model lies within 0.011 dB of the extracted macro at every corner, and its wake-up delay is 9.8 to 10.0% over the transistors'. The specification's limit on the S21 difference is 0.5 dB at every corner, and the model's delay must lie 0 to 20% over the transistors'.
 
 To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the run named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
 

@@ -128,6 +128,40 @@ proc ::jaslna::trim::pick {table} {
     return [Nearest $table $target_db ""]
 }
 
+# OPTIONS
+
+proc ::jaslna::trim::CheckTarget {target prefix} {
+    if {![Finite $target]} {
+        Fail USAGE "${prefix}target '$target' is not a finite number in dB"
+    }
+}
+
+# Each value is checked as it is read, so the first bad option is the one
+# reported.
+proc ::jaslna::trim::Options {part arguments defaults {checks {}}} {
+    if {[llength $arguments] % 2} {
+        Fail USAGE "part $part: option '[lindex $arguments end]' has no value"
+    }
+    set names [dict keys $defaults]
+    if {[llength $names] > 1} {
+        set expected "[join [lrange $names 0 end-1] ", "] or [lindex $names end]"
+    } else {
+        set expected [lindex $names 0]
+    }
+
+    set options $defaults
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            Fail USAGE "part $part: unknown option '$option', expected $expected"
+        }
+        if {[dict exists $checks $option]} {
+            [dict get $checks $option] $value "part $part: "
+        }
+        dict set options $option $value
+    }
+    return $options
+}
+
 # PRODUCTION RUN
 
 # The record is whitespace separated, so the part name must be one word.
@@ -155,33 +189,16 @@ proc ::jaslna::trim::run {part measure args} {
     CheckPart $part
 
     # Options
-    set setting full
-    set target ""
-    set record ""
+    set options [Options $part $args {-record "" -setting "" -target ""} \
+        {-setting CheckSetting -target CheckTarget}]
+    set record [dict get $options -record]
+    set setting [dict get $options -setting]
+    set target [dict get $options -target]
     set label "part $part"
-    if {[llength $args] % 2} {
-        Fail USAGE "part $part: option '[lindex $args end]' has no value"
-    }
-    foreach {option value} $args {
-        switch -- $option {
-            -record {
-                set record $value
-            }
-            -setting {
-                CheckSetting $value "part $part: "
-                set setting $value
-                set label "part $part $value band"
-            }
-            -target {
-                if {![Finite $value]} {
-                    Fail USAGE "part $part: target '$value' is not a finite number in dB"
-                }
-                set target $value
-            }
-            default {
-                Fail USAGE "part $part: unknown option '$option', expected -record, -setting or -target"
-            }
-        }
+    if {$setting eq ""} {
+        set setting full
+    } else {
+        set label "part $part $setting band"
     }
     if {$target eq ""} {
         set target [Target $setting]
@@ -234,20 +251,7 @@ proc ::jaslna::trim::run_settings {part measure args} {
     CheckPart $part
 
     # Options
-    set record ""
-    if {[llength $args] % 2} {
-        Fail USAGE "part $part: option '[lindex $args end]' has no value"
-    }
-    foreach {option value} $args {
-        switch -- $option {
-            -record {
-                set record $value
-            }
-            default {
-                Fail USAGE "part $part: unknown option '$option', expected -record"
-            }
-        }
-    }
+    set record [dict get [Options $part $args {-record ""}] -record]
 
     # Trim each setting
     set status trimmed

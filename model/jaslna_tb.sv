@@ -38,6 +38,9 @@ module jaslna_tb;
   localparam real    PI = 3.14159265358979323846;
   localparam integer FULL = 0;
   localparam integer LOW  = 1;
+  localparam integer PD_PIN      = 0;
+  localparam integer TRIM_PIN    = 1;
+  localparam integer LOWBAND_PIN = 2;
 
   real        rfin;
   real        rfout;
@@ -170,6 +173,27 @@ module jaslna_tb;
     amplitude = magnitude(rfout);
   endtask
 
+  task automatic drive(input integer pin, input logic [3:0] value);
+    case (pin)
+      PD_PIN:      pd = value[0];
+      TRIM_PIN:    trim = value;
+      LOWBAND_PIN: lowband = value[0];
+    endcase
+  endtask
+
+  // The caller waits after the input is put back, because the pd case is followed by a full wake-up.
+  task automatic check_unknown(input integer pin, input logic [3:0] value, input logic [3:0] level,
+                               input string what);
+    integer earlier;
+
+    earlier = dut.unknown_inputs;
+    drive(pin, value);
+    #1;
+    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1,
+          $sformatf("%s gives NaN and is counted", what));
+    drive(pin, level);
+  endtask
+
   task automatic wait_awake();
     #(RAIL_LOW_NS + 10.0 * WAKE_LOW_NS);
   endtask
@@ -293,46 +317,22 @@ module jaslna_tb;
 
     // UNKNOWN INPUTS
     rfin = TONE_V;
-    earlier = dut.unknown_inputs;
-    pd = 1'bx;
+    check_unknown(PD_PIN, 1'bx, 1'b0, "pd = x");
     #1;
-    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "pd = x gives NaN and is counted");
-    pd = 1'b0;
-    #1;
-    earlier = dut.unknown_inputs;
-    pd = 1'bz;
-    #1;
-    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "pd = z gives NaN and is counted");
-    pd = 1'b0;
+    check_unknown(PD_PIN, 1'bz, 1'b0, "pd = z");
     wait_awake();
 
-    earlier = dut.unknown_inputs;
-    trim = 4'b0x01;
-    #1;
-    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "trim bit x gives NaN and is counted");
-    trim = 4'd5;
+    check_unknown(TRIM_PIN, 4'b0x01, 4'd5, "trim bit x");
     #1;
     check(near(magnitude(rfout), final_v), "known trim restores the gain");
-    earlier = dut.unknown_inputs;
-    trim = 4'bz101;
-    #1;
-    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "trim bit z gives NaN and is counted");
-    trim = 4'd5;
+    check_unknown(TRIM_PIN, 4'bz101, 4'd5, "trim bit z");
     #1;
 
-    earlier = dut.unknown_inputs;
-    lowband = 1'bx;
-    #1;
-    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "lowband = x gives NaN and is counted");
-    lowband = 1'b0;
+    check_unknown(LOWBAND_PIN, 1'bx, 1'b0, "lowband = x");
     #1;
     check(near(magnitude(rfout), final_v) && !dut.changing,
           "lowband back to its level restores the gain with no setting change");
-    earlier = dut.unknown_inputs;
-    lowband = 1'bz;
-    #1;
-    check(is_nan(rfout) && is_nan(icc) && dut.unknown_inputs == earlier + 1, "lowband = z gives NaN and is counted");
-    lowband = 1'b0;
+    check_unknown(LOWBAND_PIN, 1'bz, 1'b0, "lowband = z");
     #1;
 
     pd = 1'b1;

@@ -6,11 +6,16 @@ BENCHES := function rf trim wake iip3 overdrive model switch rules
 CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench)))
 LEAF ?=
+JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: typical test unit model signoff pending layout plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical typical-benches test unit model signoff pending layout plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner, in both gain settings where it has low-band rows
-typical: $(addprefix typical-,$(BENCHES))
+# The benches are independent, so they run side by side, JOBS at a time unless make is given its own -j.
+typical:
+	$(MAKE) $(if $(filter -j% --jobserver%,$(MAKEFLAGS)),,-j$(JOBS)) typical-benches
+
+typical-benches: $(addprefix typical-,$(BENCHES))
 
 $(addprefix typical-,$(BENCHES)): typical-%: layout
 	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical --out build/typical/$*

@@ -130,6 +130,8 @@ The main job runs every testbench of the macro at the typical corner, in both ga
 
     make typical
 
+The benches run side by side, as many at a time as the machine has cores. `make typical JOBS=2` runs two at a time, and a `-j` option given to make overrides JOBS.
+
 The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test

@@ -83,8 +83,11 @@ proc ::jaslna::bench::netlist {{sources 1}} {
     if {$sources} {
         lappend lines ".include \"[file join $root bench sources.spice]\""
     }
-    if {![info exists ::env(SIGNOFF_LOWBAND)] || $::env(SIGNOFF_LOWBAND) eq ""} {
-        lappend lines ".param lowband=0"
+    foreach {name default} {lowband 0 pad_spread 1 lin_end_cap 0} {
+        set variable SIGNOFF_[string toupper $name]
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            lappend lines ".param $name=$default"
+        }
     }
     return [join $lines \n]
 }

@@ -1,6 +1,6 @@
 jaslna_gain S21 at 6.85 GHz into a bench load, at the nominal bias current
 .param vdd=1.8
-.param lin=0.4n lp=0.15n q=10 f0=6.85g
+.param lin=0.78n lp=0.15n q=10 f0=6.85g
 
 * SUPPLY
 vsup vcc_rf 0 {vdd}
@@ -12,7 +12,7 @@ lin pad lin_mid {lin}
 rlin lin_mid gin {2*3.14159265*f0*lin/q}
 cw_gin gin 0 30f                                 ; pad side of Lin to Cin, as at the top level
 
-xdut gin col 0 vbias vb2 0 0 0 jaslna_gain
+xdut gin col 0 vbias vb2 0 0 0 vcc_rf jaslna_gain
 
 * LOAD, the full band's 32 ohm of jaslna_load and Lp to the rail
 xrl tap col 0 rppd w=10u l=0.96u b=0

@@ -28,6 +28,11 @@ proc ::jaslna::model::top {args} {
     return [join $lines \n]
 }
 
+# The chip's pad, ESD pair and Lin between rfin and gin, as the macro has them.
+proc ::jaslna::model::input_network {} {
+    return [top xesdvdd xesdvss cpad cend_pad xlin cend_core cw_gin]
+}
+
 proc ::jaslna::model::path {name} {
     variable folder
     return [file join $folder $name]
@@ -80,9 +85,9 @@ proc ::jaslna::model::gain_fixture {} {
         [rail_fixture] \
         [bias_fixture] \
         [gate_fixture] \
-        "xgain gin col 0 vbias vb2 clamp_q1 clamp_cascode rf_gate jaslna_gain" \
+        "xgain gin col 0 vbias vb2 clamp_q1 clamp_cascode rf_gate vcc_rf jaslna_gain" \
         "xload col tap 0 rl_gate jaslna_load" \
-        [top xlp cw_col cw_tap]] \n]
+        [top xlp cw_col cw_tap cwell]] \n]
 }
 
 # Control lines that set one sweep point's parameters.
@@ -205,7 +210,7 @@ proc ::jaslna::model::signal_path {source} {
     return [join [list \
         [gain_fixture] \
         $source \
-        [top xlin cw_gin] \
+        [input_network] \
         "xbuf col rfout vcc_rf 0 vb3 jaslna_buffer" \
         [top cw_rfout] \
         "rload rfout 0 50 noisy=0" \
@@ -287,10 +292,11 @@ proc ::jaslna::model::wake_chain {} {
         "vchange change_src 0 pwl(0 {vdd*lowband} 800n {vdd*lowband} 800.1n {vdd*(1-lowband)})" \
         "rchange change_src change_pin 1k" \
         [supply_fixture pdac pfix change_pin] \
-        "xgain gin col 0 vbias vb2 clamp_q1 clamp_cascode rf_gate jaslna_gain" \
+        "xgain gin col 0 vbias vb2 clamp_q1 clamp_cascode rf_gate vcc_rf jaslna_gain" \
         "xload col tap 0 rl_gate jaslna_load" \
         "xbuf col rfout vcc_rf 0 vb3 jaslna_buffer" \
-        [top xlin xlp cw_gin cw_col cw_tap cw_rfout] \
+        [input_network] \
+        [top xlp cw_col cw_tap cwell cw_rfout] \
         "rsrc rfin 0 50" \
         "rload rfout 0 50" \
         "cload rfout 0 150f" \
@@ -413,7 +419,7 @@ set buffer_fixture [join [list [::jaslna::model::rail_fixture] [::jaslna::model:
 set buffer_z [lindex [::jaslna::model::zparameters buffer_z "jaslna buffer Z-parameters" \
     $buffer_fixture col rfout "$params i_other=[dict get $wake full iq1]"] 0]
 set input_z [lindex [::jaslna::model::zparameters input_z "jaslna input network Z-parameters" \
-    [::jaslna::model::top xlin cw_gin] rfin gin ""] 0]
+    "vcc vcc 0 {vdd}\n[::jaslna::model::input_network]" rfin gin ""] 0]
 
 set noise_files [::jaslna::model::noise "$params i_other=0" $sweeps]
 set iip3 [::jaslna::model::two_tone "$params i_other=0"]

@@ -278,11 +278,14 @@ def draw_gain(cell):
     via_stack(cell, "Metal1", "TopMetal1", rfa_x, fb.bottom, rfa_x + 2.0, fb.bottom + 2.0)
     strap(cell, "TopMetal1", cf_x + cf_w - 1.0, fb.bottom, rfa_x + 2.0, fb.bottom + 2.0)
 
-    # Switch well, tied to col at its right
+    # Switch well, tied to vcc_rf at its right
+    # A well on col would couple col to fsw through the source junctions, and in the low band
+    # that puts Rfb back in the feedback above 3 GHz.
     tie = place(cell, "ntap1", activ.right + TIE_GAP, activ.bottom, w="1u",
                 l=f"{activ.height():g}u")
     tie_activ, tie_metal = shapes_of(cell, tie, 1)[0], shapes_of(cell, tie, 8)[0]
-    strap(cell, "Metal1", tie_metal.left, col_high - 0.2, tie_metal.right, tie_metal.bottom)
+    well_pin = strap(cell, "Metal1", tie_metal.left, tie_metal.bottom, tie_metal.right, tie_metal.top)
+    label(cell, "Metal1", well_pin.center().x, well_pin.center().y, "vcc_rf")
     well = pya.DBox(activ.left, activ.bottom, tie_activ.right, activ.top).enlarged(0.62, 0.62)
     cover(cell, NWELL, well)
     cover(cell, THICK_OXIDE, well)

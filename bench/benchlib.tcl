@@ -9,6 +9,8 @@ namespace eval ::jaslna::bench {
         xdut.vcc_rf xdut.col xdut.xgain.q1c xdut.xbuf.e3 xdut.xbuf.e4
         xdut.vbias xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.e3r
     }
+
+    variable s11_frequency 3.1e9    ;# the low band's S11 in the trim sweep
 }
 
 source [file join $::jaslna::bench::root trim jaslna_trim.tcl]
@@ -158,8 +160,11 @@ proc ::jaslna::bench::dut {} {
 
 # TRIM SWEEP
 # All 16 codes of every setting run in one ngspice session with alterparam, so a mismatch
-# sample keeps its draw. Returns a dict of setting to a dict of code to S21 in dB.
-proc ::jaslna::bench::trim_tables {settings} {
+# sample keeps its draw. Returns a dict of setting to a dict of code to S21 in dB. The low
+# band's sweep also takes S11 at the bottom of its group, 3.1 GHz, and a caller that names
+# s11_table receives it there as a dict of code to S11 in dB.
+proc ::jaslna::bench::trim_tables {settings {s11_table ""}} {
+    variable s11_frequency
     set body [rf_drive]
     append body "\n.param code=5\n.control\nset num_threads=1\n"
     set names {}
@@ -167,19 +172,39 @@ proc ::jaslna::bench::trim_tables {settings} {
         set frequency [::jaslna::trim::frequency $setting]
         append body "alterparam lowband=[expr {$setting eq "low"}]\n"
         for {set code 0} {$code < 16} {incr code} {
-            append body "alterparam code=$code\nreset\nac lin 1 $frequency $frequency\n"
-            append body "let s21_${setting}_$code = db(2*v(rfout)/v(src))\nprint s21_${setting}_$code\n"
-            lappend names s21_${setting}_$code
+            set s21 s21_${setting}_$code
+            append body "alterparam code=$code\nreset\n"
+            if {$setting eq "low"} {
+                # ngspice 45 gives a single point for ac lin 2, so the sweep takes three
+                # (3.1, 3.55 and 4 GHz, each exact in binary) and leaves the middle one.
+                append body "ac lin 3 $s11_frequency $frequency\n"
+                append body "let gain = 2*v(rfout)/v(src)\nlet reflection = 2*v(rfin)/v(src) - 1\n"
+                append body "let $s21 = db(gain\[2\])\nlet s11_low_$code = db(reflection\[0\])\n"
+                append body "print $s21 s11_low_$code\n"
+                lappend names $s21 s11_low_$code
+            } else {
+                append body "ac lin 1 $frequency $frequency\n"
+                append body "let $s21 = db(2*v(rfout)/v(src))\nprint $s21\n"
+                lappend names $s21
+            }
         }
     }
     append body ".endc"
     set text [simulate trim_sweep "jaslna S21 over the trim codes, [join $settings " and "] band" $body]
     set values [figures $text $names]
     set tables [dict create]
+    set s11 [dict create]
     foreach setting $settings {
         for {set code 0} {$code < 16} {incr code} {
             dict set tables $setting $code [dict get $values s21_${setting}_$code]
+            if {$setting eq "low"} {
+                dict set s11 $code [dict get $values s11_low_$code]
+            }
         }
+    }
+    if {$s11_table ne ""} {
+        upvar 1 $s11_table table
+        set table $s11
     }
     return $tables
 }

@@ -14,7 +14,7 @@ if {![::jaslna::bench::lowband]} {
 # LOW BAND
 # The tester trims both settings and records both codes. The one-code error is the low band's
 # S21 at the full band's code, less the low band's target, which a single code would leave.
-set tables [::jaslna::bench::trim_tables {full low}]
+set tables [::jaslna::bench::trim_tables {full low} s11]
 set record [file join [::jaslna::bench::env SIGNOFF_DIR] trim_record.txt]
 set result [::jaslna::trim::run_settings [::jaslna::bench::part] \
     [list ::jaslna::bench::lookup $tables] -record $record]
@@ -29,3 +29,4 @@ set one_code [expr {[dict get $tables low $full_code] - $::jaslna::trim::low_tar
 ::jaslna::bench::report rejected [expr {[dict get $low status] eq "rejected"}]
 ::jaslna::bench::report full_code $full_code
 ::jaslna::bench::report one_code_error_db $one_code
+::jaslna::bench::report s11_3100_db [dict get $s11 [dict get $low code]]

@@ -11,6 +11,12 @@ namespace eval ::jaslna::bench {
     }
 
     variable s11_frequency 3.1e9    ;# the low band's S11 in the trim sweep
+
+    # Bench parameters and their defaults
+    variable parameters {
+        lowband 0
+        iref_scale 1
+    }
 }
 
 source [file join $::jaslna::bench::root trim jaslna_trim.tcl]
@@ -85,10 +91,22 @@ proc ::jaslna::bench::netlist {{sources 1}} {
     if {$sources} {
         lappend lines ".include \"[file join $root bench sources.spice]\""
     }
-    if {![info exists ::env(SIGNOFF_LOWBAND)] || $::env(SIGNOFF_LOWBAND) eq ""} {
-        lappend lines ".param lowband=0"
-    }
+    lappend lines {*}[defaults]
     return [join $lines \n]
+}
+
+# A parameter that a row sets is in the header already, so only those that signoff
+# leaves unset get their defaults.
+proc ::jaslna::bench::defaults {} {
+    variable parameters
+    set lines {}
+    foreach {name value} $parameters {
+        set key SIGNOFF_[string toupper $name]
+        if {![info exists ::env($key)] || $::env($key) eq ""} {
+            lappend lines ".param $name=$value"
+        }
+    }
+    return $lines
 }
 
 # NGSPICE RUN

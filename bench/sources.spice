@@ -3,8 +3,9 @@ vcc vcc 0 {vdd}
 
 * REFERENCE CURRENT
 * 50 uA at 27 C, PTAT, through an hv PMOS mirror on its own supply, so the macro's vcc pin is measured alone.
+* iref_scale is the reference's own error (1 nominal), and the including deck or bench sets it.
 vref vref 0 {vdd}
-bptat prd 0 i={50u*(temper+273.15)/300.15}
+bptat prd 0 i={iref_scale*50u*(temper+273.15)/300.15}
 xmrd prd prd vref vref sg13_hv_pmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 xmro irefsrc prd vref vref sg13_hv_pmos w=20u l=1u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 * iref_open=1 leaves the pin open for the case with no reference. Driving the mirror with exactly

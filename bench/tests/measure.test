@@ -95,4 +95,39 @@ test step-garbled "a value that is not a number fails" -body {
     ::jaslna::bench::smallest_step {1e-4 x 3e-4}
 } -returnCodes error -match glob -result "*'x' is not a finite number"
 
+# BENCH PARAMETERS
+
+# Runs defaults with the given SIGNOFF_ variables set and the others unset.
+proc defaults_with {values} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $values
+    try {
+        return [::jaslna::bench::defaults]
+    } finally {
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env $saved
+    }
+}
+
+test defaults-unset "a bench run alone gets every default" -body {
+    defaults_with {}
+} -result {{.param lowband=0} {.param iref_scale=1}}
+
+test defaults-supplied "a parameter that signoff supplies gets no default" -body {
+    defaults_with {SIGNOFF_IREF_SCALE 0.9}
+} -result {{.param lowband=0}}
+
+test defaults-both "with both supplied no default is left" -body {
+    defaults_with {SIGNOFF_LOWBAND 1 SIGNOFF_IREF_SCALE 1.1}
+} -result {}
+
+test defaults-empty "an empty variable counts as unset" -body {
+    defaults_with {SIGNOFF_LOWBAND ""}
+} -result {{.param lowband=0} {.param iref_scale=1}}
+
 cleanupTests

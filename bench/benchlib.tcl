@@ -188,12 +188,17 @@ proc ::jaslna::bench::trim_tables {settings {s11_table ""}} {
     set body [rf_drive]
     append body "\n.param code=5\n.control\nset num_threads=1\n"
     set names {}
+    # The pins' sources are altered in place, because a reset for each code would parse the
+    # netlist again and take twice as long. The setting still takes a reset.
+    set vdd [env SIGNOFF_VDD]
     foreach setting $settings {
         set frequency [::jaslna::trim::frequency $setting]
-        append body "alterparam lowband=[expr {$setting eq "low"}]\n"
+        append body "alterparam lowband=[expr {$setting eq "low"}]\nreset\n"
         for {set code 0} {$code < 16} {incr code} {
             set s21 s21_${setting}_$code
-            append body "alterparam code=$code\nreset\n"
+            foreach bit {3 2 1 0} {
+                append body "alter vt$bit dc=[expr {$vdd * (($code >> $bit) & 1)}]\n"
+            }
             if {$setting eq "low"} {
                 # ngspice 45 gives a single point for ac lin 2, so the sweep takes three
                 # (3.1, 3.55 and 4 GHz, each exact in binary) and leaves the middle one.

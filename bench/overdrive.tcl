@@ -41,7 +41,7 @@ proc ::jaslna::overdrive::run {name title code levels stop step vce} {
         append body \n[join [list \
             "alterparam amplitude=[emf $level]" \
             "reset" \
-            "save src rfout [expr {$vce ? [join $::jaslna::bench::vce_nets] : {}}]" \
+            "save src rfin rfout [expr {$vce ? [join $::jaslna::bench::vce_nets] : {}}]" \
             "tran $step $stop 0 $step" \
             [::jaslna::bench::tone out_$index v(rfout) $ghz $start $stop] \
             [::jaslna::bench::tone src_$index v(src) $ghz $start $stop] \
@@ -56,8 +56,9 @@ proc ::jaslna::overdrive::run {name title code levels stop step vce} {
                 append body "\nmeas tran vce_${device}_$index max vce_$device"
                 lappend highest vce_${device}_$index
             }
-            append body "\nprint $highest"
-            lappend names {*}$highest
+            append body "\nlet pad_abs = abs(v(rfin))\nmeas tran pad_peak_$index max pad_abs"
+            append body "\nprint $highest pad_peak_$index"
+            lappend names {*}$highest pad_peak_$index
         }
         incr index
     }
@@ -97,6 +98,8 @@ foreach device $::jaslna::bench::vce_devices {
 ::jaslna::bench::report gain_db [dict get $values gain_db]
 ::jaslna::bench::report compression_db [expr {$s21_db - [dict get $values gain_db]}]
 ::jaslna::bench::report input_dbm $input_dbm
+# The ESD pair must stay below conduction at the pad.
+::jaslna::bench::report pad_peak_v [dict get $values pad_peak]
 ::jaslna::bench::report code $code
 
 # P1DB AT TYPICAL, full band

@@ -125,5 +125,40 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 23
      - An Rf switch of about 110 um at the Cf end of Rfb puts about half of its 0.33 pF on Q1's base through Cf, and full-band S11 at 10.6 GHz passes -8 dB at slow_hot.
      - medium
-     - The switch sits at the collector end of Rfb, with its bulk on the collector, so nothing of it is on the Rf and Cf node. It is 60 um wide, because its on-resistance is part of its 1.03 kohm branch and a sixth of it moves Rf by only a few percent.
+     - The switch sits at the collector end of Rfb, so nothing of it is on the Rf and Cf node. It is 60 um wide, because its on-resistance is part of its branch and a sixth of it moves Rf by only a few percent. Its well was first tied to the collector and is on vcc_rf since finding 27.
      - rf (s11_band, s21_band and the low-band rows) on the extracted gain stage at every corner
+   * - 26
+     - The match had no room for the chip's pad and ESD. With the kit's diodevdd_2kv and diodevss_2kv and 30 fF at rfin and nothing retuned, the extracted core gave full-band S11 of -8.52 dB at 10.6 GHz and low-band S11 of -9.27 dB at 3.1 GHz (both slow_cold), and low-band S21 of 15.94 dB at fast_hot.
+     - high
+     - The pad (31 fF) and the pair stand on rfin inside spice/jaslna.spice as the chip's parts, so every bench that drives rfin drives the pad. Lin is 0.78 nH, Rfa 700 ohm and Rfb 1.03 kohm, and the datasheet gives the application circuit.
+     - rf in both settings at every corner with the pair in the deck (s11_band, s11_band_pad, s21_band, nf_band and the low band's rows), and every other bench that drives rfin
+   * - 27
+     - The Rf switch's well sat on the collector, and the PDK's extraction leaves n-well capacitance undefined, so about 20 fF on the collector was in no simulation.
+     - low
+     - The well is tied to vcc_rf. This also removed the coupling of col to Rfb through the open switch's source junctions, which had cost the low band 0.5 to 0.9 dB from 3.1 to 4.8 GHz (see the design failure note on the low band's gain at the pad). The well's junction is a stated 20 fF element on vcc_rf with its basis.
+     - rf (s21_band, s11_band and the low band's rows) with the element in the deck
+   * - 28
+     - The datasheet gave iref at its nominal 50 uA only, while the trim's range decides which reference tolerance the macro accepts.
+     - low
+     - The datasheet states the tolerance that the trim covers in both settings at every corner.
+     - trim with iref 25% low and high in both settings at every corner (trim_s21_iref and trim_code_iref, printed)
+   * - 29
+     - The trim holds S21, so Rin follows the rppd spread, and at ff, 1.71 V, -40 C the low band picks a low code and its S11 at 3.1 GHz misses -10 dB.
+     - high
+     - Lin is the full band's lever and Rfa the low band's. With the well off the collector the low band's gain allowed Rfa at 700 ohm, below the planned 750 ohm. The low band's S11 at 3.1 GHz is printed at the code that each of the 16 seeds picks.
+     - rf in the low band at the ff_cold_low crossing at its picked code (crossings record), trim_s11_3100_low at every corner over 16 seeds
+   * - 30
+     - A higher trim target cannot buy the low band's S21 at the pad: it makes typical pick code 6 (1.9 mW more) and pushes slow_hot's low-band pick toward code 15.
+     - medium
+     - Each target is S21 at typical and code 5 at the pad (12.86 and 16.75 dB), so typical picks code 5 in both settings and power is read there. The low band's gain came from the switch's well (finding 27), not from a target.
+     - trim_code_typical and trim_code_typical_low (code 5 at typical), trim_code_low_mismatch_slow_hot (13 or below over 16 seeds), wake (power_typical and power_low at code 5)
+   * - 31
+     - A fault that puts the pair on the core's side of Lin moves the full band's S11 only to about -8.5 to -7.2 dB at slow_hot, so against the locked -8 dB alone it can escape.
+     - medium
+     - An own full-band row at the pad holds S11 at -10 dB, the specification's stretch level, beside the locked -8 dB.
+     - s11_band_pad, and the fault tests/faults/esd_pair_on_core_side.patch aimed at it and rerun at every corner
+   * - 32
+     - The plan took the pair's series resistance as 290 and 200 ohm. ngspice divides rs by the area, so it is 8.3 and 5.7 ohm, and the pair's capacitance moves with temperature only.
+     - low
+     - Basis corrected in spice/jaslna.spice. The crossings move pad and pair by 15% either way and run Lin with 30 fF at each end.
+     - rf (nf_band, nf_band_low), the crossings record

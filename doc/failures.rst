@@ -88,3 +88,24 @@ Low band's lowest Vce at code 15
 - Cause: vb2 came from a 150 uA PMOS mirror into 6 kohm and a diode. The mirror sat at its headroom, so vb2 followed vcc (1.29 V at slow_hot, 1.52 V at fast_hot, code 15), and Q2's base current, up to 70 uA, was taken from that node. Q2's Vce was then about 1.23 V less I RL at every corner, and at slow_hot the collector left only 66 mV over 0.4 V on each of Q1 and Q2.
 - Three attempts on the schematic each mended one corner by breaking another: a 54 ohm load with the bias as drawn (0.24 V at fast_hot), R2 at 4 kohm (Q1 at 0.27 V at slow_hot), and a mirror of twice the width at half the current density with R2 at 4.5 kohm (Q1 at 0.32 V at slow_hot). Their records are in signoff/attempts/.
 - Fix: the vb2 mirror at twice the width and 300 uA, with R2 at 2.1 kohm, so the mirror keeps its headroom at 1.71 V and Q2's base current moves vb2 little. In the `make signoff` run of 24 December, 12:38 UTC, the lowest Vce at codes 0, 5 and 15 is 0.416 V in the low band and 0.417 V in the full band (Q1, slow_cold, code 15), extracted.
+
+Input match at the pad
+----------------------
+
+- Failed: with the chip's pad (31 fF) and the PDK's 2 kV ESD pair on rfin and nothing retuned (Lin 0.4 nH, Rfa 800 ohm), S11 reached -8.58 dB in the full band and -9.34 dB in the low band, both at slow_cold, against -10 dB in each setting (`signoff sim signoff/jaslna.toml rf` at the four corners, 24 December, gain stage extracted).
+- Cause: the pad and the pair put about 84 fF in front of Lin, and 0.4 nH was too short a line to carry the core's Rin past that capacitance at the ends of the band.
+- Fix: Lin at 0.78 nH, so the pad, Lin and the base node form a low-pass pi matched up to 10.6 GHz. With Rfa at 750 ohm the worst S11 was then -11.6 dB in the full band and -12.2 dB in the low band, both at slow_cold.
+
+Low band's gain at the pad
+--------------------------
+
+- Failed: with Lin at 0.78 nH and Rfa at 750 ohm, the low band gave 16.24 dB at 4 GHz at typical and code 5, and fell by 0.5 dB from 3.1 to 4.8 GHz. A corner that trims 0.2 dB low would then leave its least S21 at about 16.0 dB. Lp at 0.25 or 0.35 nH and Cout at 8 pF each moved it by only 0.1 to 0.2 dB (`signoff sim ... rf --corner typical`, 24 December).
+- Cause: the Rf switch's well was tied to col. With the switch open, its source junctions (about 25 fF) still joined col to fsw, so Rfb stayed in the feedback through 1.6 kohm of junction at 4 GHz, and the low band's feedback resistance fell as the frequency rose. Moving only the well's net to a 1.8 V source in the extracted netlist raised the low band's S21 by 0.5 dB at 3.1 GHz and 0.9 dB at 4.8 GHz.
+- Fix: the well is tied to vcc_rf, a new pin of jaslna_gain, and Rfa is 700 ohm to restore the low band's match, with Rfb at 1.03 kohm for the full band. At typical and code 5 the low band gives 16.75 dB at 4 GHz and is flat within 0.12 dB from 3.1 to 4.8 GHz.
+
+Operating point at slow_hot in the low band
+-------------------------------------------
+
+- Failed: after the well moved to vcc_rf, the trim sweep stopped at slow_hot in the low band. At code 2 ngspice's operating point failed through gmin and source stepping, and its transient operating point ended with 'timestep too small'.
+- Cause: from ngspice's starting point Newton's iteration did not converge, and neither did the gmin and source stepping that followed it. With noopiter (gmin stepping first) or with more Newton iterations the same deck reaches the operating point that it has with the well on col (collector at 1.4493 V in both), so the circuit has a solution there and the failure is the solver's.
+- Fix: noopiter in the simulation options of signoff/jaslna.toml, so every operating point starts with gmin stepping. The trim sweep's operating points had ended in gmin stepping at every code anyway. A low-band trim sweep at typical ran in 20 s with noopiter against 57 s with itl1=1000 (a reset at each code, loaded machine), and in 10 s against 17 s with ngspice's default options once the pins' sources were altered in place, with the same S21 and S11 to the printed digit. itl1=1000 was tried first and dropped for that cost.

@@ -17,8 +17,8 @@ Block diagram
                                       │                 │
                                  jaslna_load (RLa, RLb) │
                                       │ col             │
-   rfin ── Lin 0.4 nH ──── jaslna_gain ────────────────┴── jaslna_buffer ── rfout
-                            Cin, Q1/Q2, Rfa, Rfb + Cf      Cc, Q3 follower, Q4 sink, Cout
+   rfin ─┬─ Lin 0.78 nH ─ jaslna_gain ────────────────┴── jaslna_buffer ── rfout
+    pad, ESD pair           Cin, Q1/Q2, Rfa, Rfb + Cf      Cc, Q3 follower, Q4 sink, Cout
                                       │ vbias, vb2           │ vb3
                                jaslna_bias ──────────────────┘
                                1 to 8 PMOS mirror, Qb, vb2 and vb3 with their clamps
@@ -28,7 +28,7 @@ Block diagram
    iref, pd, lowband, ───────── jaslna_sleep: input buffers, iref switch, sleep sequence,
    trim[3:0]                    gain-setting switch drive
 
-The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the PDK's parametric cells. The load, the follower, the sleep logic and the supply header are schematic blocks, and the inductors are lumped parts outside the core.
+The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the PDK's parametric cells. The load, the follower, the sleep logic and the supply header are schematic blocks. The inductors are lumped parts outside the core, and the chip's RF pad with its ESD pair is part of the application circuit.
 
 Pins
 ----
@@ -41,7 +41,7 @@ Pins
      - Function
    * - rfin
      - input
-     - RF input, 50 ohm, AC-coupled inside
+     - RF input at the chip's RF pad, 50 ohm, with the pad's ESD pair (see Application circuit), AC-coupled inside
    * - rfout
      - output
      - RF output into 50 ohm with 150 fF (the mixer's input), AC-coupled inside
@@ -114,26 +114,40 @@ The largest RF input is set by the collector voltages, not by linearity. In the 
 
 The gain setting may be changed while the macro is awake. The chip moves lowband and the trim pins together, to the code recorded for the new setting, and the gain is within 0.1 dB of the new setting's small-signal S21 200 ns later in both directions at every corner. lowband is ignored in sleep, and the macro wakes into either setting.
 
-External parts
---------------
+Application circuit
+-------------------
+
+rfin is the chip's RF pad. The pad carries the PDK's 2 kV ESD pair, and Lin joins it to the core's input, so every RF figure in this datasheet is taken at the pad through the pair. The parts below are part of the match and are simulated with the macro in every bench that drives rfin (spice/jaslna.spice).
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Value
-     - Q at 6.85 GHz
      - Placed
+   * - diodevdd_2kv
+     - 35 um2, 20 fF at 1.8 V reverse, 8.3 ohm
+     - from the pad to vcc
+   * - diodevss_2kv
+     - 35 um2, 33 fF at 0 V, 5.7 ohm
+     - from vss to the pad
+   * - RF pad
+     - 80 um TopMetal2, 31 fF
+     - rfin
    * - Lin
-     - 0.4 nH
-     - 10
-     - between the rfin pad and Cin, resonates Q1's base capacitance at the top of the band
+     - 0.78 nH, Q 10 at 6.85 GHz (3.4 ohm)
+     - from the pad to the core's input (Cin)
    * - Lp
-     - 0.15 nH
-     - 10
-     - in series with RL to vcc_rf, shunt peaking
+     - 0.15 nH, Q 10 at 6.85 GHz
+     - in series with the load to vcc_rf, shunt peaking
 
-Both are simulated as an L with a series R set by the stated Q. A lower Q costs gain and noise at the top of the band.
+The pair is 49.9 fF at -40 C, 52.8 fF at 27 C and 55.1 fF at 85 C with the pad at 0 V, and its capacitance does not move with process, because the PDK's diode corners load the same ESD models. It leaks 0.14 nA from vcc at 1.89 V and 85 C. The pad's 31 fF is 20.7 fF of area at 3.23 aF/um2 and 10.0 fF of edge at 31.2 aF/um, the TopMetal2 figures of the PDK's extraction rules. The pad, the pair and the core's input capacitance form a low-pass pi with Lin, and 0.78 nH is chosen for the full band's match at 10.6 GHz. Both inductors are simulated as an L with a series R set by the stated Q. A lower Q costs gain and noise at the top of the band.
+
+Lin may be a spiral. The match tolerates END_CAP at each end of Lin, and pad and pair 15% lighter or heavier than stated, with every S11 row still met (crossings, CROSSING_RUN).
+
+The pair steers an ESD strike into vcc or vss. It needs the chip's supply clamp between vcc and vss, which lies outside the macro and is not in the PDK's SPICE models. No ESD event is simulated: the PDK's ESD models are level-1 compact diodes, fit for small signal and leakage but not for the ampere currents of a strike, and the clamp that carries them is the chip's. The pair's rating is the PDK's 2 kV for its cells.
+
+The pair stays below conduction at the largest input. At -6 dBm in the full band the pad swings PAD_FULL V peak, and at -9.5 dBm in the low band PAD_LOW V peak (overdrive, RUN). The PDK's general analog pad cell, sg13g2_IOPadAnalog, carries MOS clamps sized for its I/O ring, not for 10 GHz, and is not the cell meant here.
 
 Electrical characteristics
 --------------------------

@@ -216,7 +216,7 @@ def figure(rows=1, columns=1, size=SIZE_IN, sharex=True):
 
 def band_title(setting):
     info = SETTINGS[setting]
-    return f"{info.title}, {info.band_ghz[0]:g} to {info.band_ghz[1]:g} GHz"
+    return f"{info.title}, {info.band_ghz[0]:g} to {info.band_ghz[1]:g} GHz, at the pad"
 
 
 def render(fig):
@@ -262,7 +262,7 @@ def plot_stability(sparameters, labels):
             lower.plot(curves["freq_ghz"], curves["delta"], color=f"C{index}")
         for axis in (upper, lower):
             axis.axhline(1, color="black", linewidth=0.8)
-        upper.set_title(SETTINGS[setting].title, fontsize="medium")
+        upper.set_title(f"{SETTINGS[setting].title}, at the pad", fontsize="medium")
         upper.set_yscale("log")
         lower.set_ylim(0, 1.1)
         lower.set_xlabel("Frequency (GHz)")

@@ -1,6 +1,6 @@
 # jaslna
 
-jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode with an rppd resistor fed back from collector to base, which sets a real 50 ohm input (Rf = Rs (1 + |Av|)) while the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower complete it. A power-down pin puts it to sleep at tens of nanoamperes, and it wakes into specification within 500 ns. The lowband pin selects a second gain setting for the 3.1 to 4.8 GHz group: hv PMOS switches open one of the two load branches and one of the two feedback branches, which gives 3.8 dB more gain at 4 GHz at the same current at typical, with the input still matched.
+jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode with an rppd resistor fed back from collector to base, which sets a real 50 ohm input (Rf = Rs (1 + |Av|)) while the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower complete it. A power-down pin puts it to sleep at tens of nanoamperes, and it wakes into specification within 500 ns. The lowband pin selects a second gain setting for the 3.1 to 4.8 GHz group: hv PMOS switches open one of the two load branches and one of the two feedback branches, which gives 4.0 dB more gain at 4 GHz at the same current at typical, with the input still matched. Every RF figure is taken at the chip's RF pad: the pad and the kit's 2 kV ESD pair sit on rfin in the top-level netlist, and Lin joins them to the core.
 
 Every block is hand-written SPICE on the kit's devices. The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the kit's parametric cells by one KLayout script, and the macro's benches simulate their extracted netlists. The load, the follower, the sleep logic and the supply header are still simulated from their schematics.
 
@@ -14,8 +14,8 @@ Every block is hand-written SPICE on the kit's devices. The gain stage, the trim
                                     │                 │
                                jaslna_load (RLa, RLb) │
                                     │ col             │
- rfin ── Lin 0.4 nH ──── jaslna_gain ────────────────┴── jaslna_buffer ── rfout
-                          Cin, Q1/Q2, Rfa, Rfb + Cf      Cc, Q3 follower, Q4 sink, Cout
+ rfin ─┬─ Lin 0.78 nH ─ jaslna_gain ────────────────┴── jaslna_buffer ── rfout
+  pad, ESD pair           Cin, Q1/Q2, Rfa, Rfb + Cf      Cc, Q3 follower, Q4 sink, Cout
                                     │ vbias, vb2           │ vb3
                              jaslna_bias ──────────────────┘
                              1 to 8 PMOS mirror, Qb, vb2 and vb3 with their clamps
@@ -140,7 +140,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
-`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
+`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, and the rf bench at five cases of the application circuit (pad and ESD pair 15% light and heavy, Lin with 30 fF at each end), from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
 
 ## Tools
 
@@ -150,7 +150,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Pin | Direction | Function |
 |---|---|---|
-| rfin | input | RF input, 50 ohm, AC-coupled inside |
+| rfin | input | RF input at the chip's RF pad, 50 ohm, with the pad's ESD pair; AC-coupled inside |
 | rfout | output | RF output into 50 ohm with 150 fF, AC-coupled inside |
 | vcc | supply | 1.8 V +-5% |
 | vss | ground | ground and substrate |

@@ -1,7 +1,7 @@
 jaslna datasheet
 ================
 
-jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + |Av|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 400 ns. A second gain setting, selected by the lowband pin, gives the 3.1 to 4.8 GHz group 3.8 dB more gain at 4 GHz at the same current (typical, code 5).
+jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + |Av|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 400 ns. A second gain setting, selected by the lowband pin, gives the 3.1 to 4.8 GHz group 4.0 dB more gain at 4 GHz at the same current (typical, code 5). Every RF figure is taken at the chip's RF pad, through the pad and its ESD pair.
 
 Block diagram
 -------------
@@ -88,9 +88,9 @@ Operating conditions
      - 85
      - C
    * - iref, proportional to absolute temperature
-     -
+     - 37.5 at 27 C
      - 50 at 27 C
-     -
+     - 62.5 at 27 C
      - uA
    * - iref pin voltage (compliance)
      - 0.5
@@ -110,7 +110,9 @@ Operating conditions
 
 iref must flow whenever pd is low. Without it the header never turns on and the macro stays asleep, so a missing reference costs gain, not the device. The chip may leave iref on in sleep, since the open switch lets its source saturate at vcc.
 
-The largest RF input is set by the collector voltages, not by linearity. In the full band, at -6 dBm and 6.85 GHz, the highest Vce of any HBT is 1.36 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 10.6 to 13.8 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In earlier runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm. The low band has 3.8 dB more gain, so its largest input is -9.5 dBm, where Q4's Vce reaches 1.42 V at fast_hot with a 4 GHz tone (make signoff run of 24 December, 12:38 UTC, extracted).
+The trim covers iref 25% low or high in both settings at every corner. With iref at 37.5 and 62.5 uA the picked codes run from 3 to 15 and the trimmed S21 stays within -0.66 to +0.20 dB of its target (printed trim runs of the run named under Electrical characteristics). The low band at slow_hot with iref 25% low picks code 15, the end of the range, and a reference outside these limits has not been simulated.
+
+The largest RF input is set by the collector voltages, not by linearity. In the full band, at -6 dBm and 6.85 GHz, the highest Vce of any HBT is 1.37 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 10.5 to 13.7 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In earlier runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm (at the pin, before the pad was added). The low band has 4.0 dB more gain, so its largest input is -9.5 dBm, where Q4's Vce reaches 1.44 V at fast_hot with a 4 GHz tone (extracted, at the pad, the run named under Electrical characteristics).
 
 The gain setting may be changed while the macro is awake. The chip moves lowband and the trim pins together, to the code recorded for the new setting, and the gain is within 0.1 dB of the new setting's small-signal S21 200 ns later in both directions at every corner. lowband is ignored in sleep, and the macro wakes into either setting.
 
@@ -143,16 +145,16 @@ rfin is the chip's RF pad. The pad carries the PDK's 2 kV ESD pair, and Lin join
 
 The pair is 49.9 fF at -40 C, 52.8 fF at 27 C and 55.1 fF at 85 C with the pad at 0 V, and its capacitance does not move with process, because the PDK's diode corners load the same ESD models. It leaks 0.14 nA from vcc at 1.89 V and 85 C. The pad's 31 fF is 20.7 fF of area at 3.23 aF/um2 and 10.0 fF of edge at 31.2 aF/um, the TopMetal2 figures of the PDK's extraction rules. The pad, the pair and the core's input capacitance form a low-pass pi with Lin, and 0.78 nH is chosen for the full band's match at 10.6 GHz. Both inductors are simulated as an L with a series R set by the stated Q. A lower Q costs gain and noise at the top of the band.
 
-Lin may be a spiral. The match tolerates END_CAP at each end of Lin, and pad and pair 15% lighter or heavier than stated, with every S11 row still met (crossings, CROSSING_RUN).
+Lin may be a spiral. The match tolerates 30 fF at each end of Lin, which costs about 0.4 dB of S11 at slow_cold (-11.32 dB in the full band, -11.28 dB in the low band), and pad and pair 15% lighter or heavier than stated, with every S11 row still met. Larger end capacitance has not been simulated. These cases are in the crossings record (`make crossings` on 24 December, 18:10 UTC, commit 9d2f146, extracted).
 
 The pair steers an ESD strike into vcc or vss. It needs the chip's supply clamp between vcc and vss, which lies outside the macro and is not in the PDK's SPICE models. No ESD event is simulated: the PDK's ESD models are level-1 compact diodes, fit for small signal and leakage but not for the ampere currents of a strike, and the clamp that carries them is the chip's. The pair's rating is the PDK's 2 kV for its cells.
 
-The pair stays below conduction at the largest input. At -6 dBm in the full band the pad swings PAD_FULL V peak, and at -9.5 dBm in the low band PAD_LOW V peak (overdrive, RUN). The PDK's general analog pad cell, sg13g2_IOPadAnalog, carries MOS clamps sized for its I/O ring, not for 10 GHz, and is not the cell meant here.
+The pair stays below conduction at the largest input. At -6 dBm in the full band the pad swings at most 0.20 V peak, and at -9.5 dBm in the low band 0.16 V (overdrive bench, every corner, extracted, the run named under Electrical characteristics), well below the pair's forward voltage. In sleep a fully reflected -6 dBm tone would reach about twice that, which has not been simulated. The PDK's general analog pad cell, sg13g2_IOPadAnalog, carries MOS clamps sized for its I/O ring, not for 10 GHz, and is not the cell meant here.
 
 Electrical characteristics
 --------------------------
 
-The figures below are from the `make signoff` run of 24 December 2026, 12:38 UTC, which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim of each setting. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure. RF figures are at the code that the trim procedure picked at each corner in that setting (full band 5, 5, 6 and 8, low band 5, 5, 5 and 12). "Extracted" means the transistor-level macro with jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap simulated from their extracted layouts and the other leaves from their schematics. The n-well of the Rf switch on the collector is not extracted, because the PDK's extraction has no n-well to substrate capacitance. An estimate of 20 fF there moved the gain stage's own S21 at slow_hot by 0.02 dB.
+The figures below are from `signoff run signoff/jaslna.toml --release` on 24 December 2026, 18:47 UTC, at commit 9d2f146 (signoff 1.6c), which ended SIGNOFF PASS. It ran the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim of each setting, and gave the same spec table as the `make signoff` run of 17:42 UTC on the same commit, from which the plots and the model's parameter files are drawn. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure, or the range over codes 0, 5 and 15 where the row names them. Every RF figure is taken at the pad, through the pad's 31 fF and the ESD pair, at the code that the trim procedure picked at each corner in that setting (full band 5, 5, 6 and 7, low band 5, 5, 6 and 12). "Extracted" means the transistor-level macro with jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap simulated from their extracted layouts and the other leaves from their schematics. The Rf switch's n-well is tied to vcc_rf and is not extracted, because the PDK's extraction has no n-well to substrate capacitance. It is simulated as a stated 20 fF on vcc_rf.
 
 Full band, lowband low:
 
@@ -167,117 +169,123 @@ Full band, lowband low:
      - Unit
      - Source
    * - S21, least from 3.1 to 10.6 GHz
-     - 12.31
-     - 12.55
-     - 12.78
+     - 12.54
+     - 12.69
+     - 12.88
      - dB
      - extracted
    * - Gain flatness, greatest less least S21 in band
      - 0.16
-     - 0.22
-     - 0.70
+     - 0.21
+     - 0.23
      - dB
      - extracted
-   * - S21 at 6.85 GHz after trim, corners and 16 samples at each
-     - 12.53
-     - 12.75
-     - 13.00
+   * - S21 at 6.85 GHz after trim, less the target, corners and 16 samples at each
+     - -0.21
+     - 0.00
+     - 0.25
      - dB
      - extracted
-   * - S11, greatest in band
-     - -11.49
-     - -11.15
-     - -10.54
+   * - S11 at the pad, greatest in band
+     - -15.61
+     - -13.13
+     - -11.69
      - dB
      - extracted
-   * - NF, greatest in band, source at 290 K
-     - 2.28
-     - 2.59
-     - 3.26
+   * - NF at the pad, greatest in band, source at 290 K
+     - 2.34
+     - 2.70
+     - 3.42
      - dB
      - extracted
    * - Rollett K, least from 0.5 to 20 GHz
-     - 15.5
-     - 15.7
-     - 16.1
+     - 19.3
+     - 20.0
+     - 21.2
      - 
      - extracted
    * - \|Delta\|, greatest from 0.5 to 20 GHz
-     - 0.39
-     - 0.45
+     - 0.38
+     - 0.44
      - 0.50
      - 
      - extracted
    * - Input IP3, two tones at 6.85 and 6.90 GHz
-     - 
-     - -10.2
-     - 
+     - -10.3
+     - -10.3
+     - -10.3
      - dBm
-     - extracted, typical only
+     - schematic, typical only
    * - Input 1 dB compression point at 6.85 GHz
-     - 
-     - -19.8
-     - 
+     - -19.9
+     - -19.9
+     - -19.9
      - dBm
      - extracted, typical only
    * - Gain compression of a -6 dBm tone at 6.85 GHz
-     - 10.6
+     - 10.5
      - 12.0
-     - 13.8
+     - 13.7
      - dB
      - extracted
    * - Highest Vce of any HBT with a -6 dBm tone
      - 1.12
-     - 1.20
-     - 1.36
+     - 1.21
+     - 1.37
+     - V
+     - extracted
+   * - Peak voltage at the pad with a -6 dBm tone
+     - 0.18
+     - 0.19
+     - 0.20
      - V
      - extracted
    * - Power with pd low, code 5
-     - 15.8
      - 21.7
-     - 27.6
+     - 21.7
+     - 21.7
      - mW
-     - extracted
+     - extracted, typical only
    * - Supply current in sleep, 1.0 to 1.4 us after pd rises, codes 0, 5 and 15
-     - 0.013
-     - 0.017
-     - 0.159
+     - 0.070
+     - 
+     - 0.075
      - uA
-     - extracted
+     - extracted, fast_hot only
    * - Wake-up, pd falling to Q1's collector current within 2%, codes 0, 5 and 15
-     - 154
-     - 194
-     - 298
+     - 155
+     - 174 to 205
+     - 299
      - ns
      - extracted
    * - Q1's current overshoot during wake-up, codes 0, 5 and 15
-     - 0
-     - 0.8
-     - 12.7
+     - 0.0
+     - 0.0 to 0.8
+     - 12.3
      - %
      - extracted
    * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
      - 0.95
-     - 1.10
+     - 0.99 to 1.10
      - 1.13
      - V
      - extracted
    * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
      - 0.417
-     - 0.494
-     - 0.556
+     - 0.494 to 0.608
+     - 0.673
      - V
      - extracted
    * - Highest HBT base voltage in sleep
      - 0.001
-     - 0.003
+     - 0.002 to 0.003
      - 0.030
      - V
      - extracted
    * - Trim code picked, corners and 16 samples at each
      - 4
      - 5
-     - 9
+     - 8
      - 
      - extracted
    * - Bias current step between adjacent codes
@@ -287,9 +295,9 @@ Full band, lowband low:
      - LSB
      - extracted
    * - Model against transistors, \|S21 difference\| at 6.85 GHz and the picked code
-     - 0.006
-     - 0.017
-     - 0.023
+     - 0.008
+     - 0.008
+     - 0.060
      - dB
      - model and extracted
 
@@ -306,105 +314,117 @@ Low band, lowband high:
      - Unit
      - Source
    * - S21, least from 3.1 to 4.8 GHz
-     - 16.10
-     - 16.26
-     - 16.28
+     - 16.68
+     - 16.68
+     - 16.82
      - dB
      - extracted
    * - Gain flatness, greatest less least S21 from 3.1 to 4.8 GHz
-     - 0.47
-     - 0.54
-     - 0.63
+     - 0.07
+     - 0.11
+     - 0.15
      - dB
      - extracted
-   * - S21 at 4 GHz after trim, corners and 16 samples at each
-     - 16.30
-     - 16.52
-     - 16.71
+   * - S21 at 4 GHz after trim, less the target, corners and 16 samples at each
+     - -0.24
+     - 0.00
+     - 0.23
      - dB
      - extracted
    * - S21 at 6.85 GHz
-     - 15.48
-     - 15.60
-     - 15.61
+     - 16.46
+     - 16.47
+     - 16.63
      - dB
      - extracted
    * - S21 at 10.6 GHz
-     - 14.40
-     - 14.64
-     - 14.64
+     - 15.70
+     - 15.94
+     - 16.15
      - dB
      - extracted
-   * - S11, greatest from 3.1 to 4.8 GHz
-     - -12.67
-     - -10.60
-     - -10.04
+   * - S11 at the pad, greatest from 3.1 to 4.8 GHz
+     - -17.71
+     - -12.93
+     - -11.67
      - dB
      - extracted
-   * - NF, greatest from 3.1 to 4.8 GHz, source at 290 K
-     - 1.79
-     - 2.00
-     - 2.57
+   * - S11 at 3.1 GHz at each seed's picked code, 16 samples at each corner
+     - -17.60
+     - 
+     - -10.73
+     - dB
+     - extracted
+   * - NF at the pad, greatest from 3.1 to 4.8 GHz, source at 290 K
+     - 1.88
+     - 2.13
+     - 2.71
      - dB
      - extracted
    * - Rollett K, least from 0.5 to 20 GHz
-     - 13.3
-     - 13.3
-     - 13.7
+     - 16.2
+     - 16.4
+     - 16.9
      - 
      - extracted
    * - \|Delta\|, greatest from 0.5 to 20 GHz
-     - 0.38
-     - 0.43
+     - 0.37
+     - 0.42
      - 0.47
      - 
      - extracted
    * - Input IP3, two tones at 4.00 and 4.05 GHz
-     - 
-     - -13.0
-     - 
+     - -13.3
+     - -13.3
+     - -13.3
      - dBm
-     - extracted, typical only
+     - schematic, typical only
    * - Gain compression of a -9.5 dBm tone at 4 GHz
-     - 9.3
-     - 11.1
-     - 13.3
+     - 9.8
+     - 11.5
+     - 13.7
      - dB
      - extracted
    * - Highest Vce of any HBT with a -9.5 dBm tone
      - 1.21
      - 1.26
-     - 1.42
+     - 1.44
+     - V
+     - extracted
+   * - Peak voltage at the pad with a -9.5 dBm tone
+     - 0.13
+     - 0.15
+     - 0.16
      - V
      - extracted
    * - Power with pd low, code 5
-     - 15.8
      - 21.7
-     - 27.6
+     - 21.7
+     - 21.7
      - mW
-     - extracted
+     - extracted, typical only
    * - Supply current in sleep, codes 0, 5 and 15
-     - 0.011
-     - 0.018
-     - 0.181
+     - 0.069
+     - 
+     - 0.078
      - uA
-     - extracted
+     - extracted, fast_hot only
    * - Wake-up into the low band, codes 0, 5 and 15
-     - 139
-     - 241
+     - 140
+     - 199 to 264
      - 360
      - ns
      - extracted
    * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
      - 0.92
-     - 1.05
+     - 0.96 to 1.05
      - 1.13
      - V
      - extracted
    * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
      - 0.416
-     - 0.476
-     - 0.476
+     - 0.476 to 0.608
+     - 0.673
      - V
      - extracted
    * - Trim code picked, corners and 16 samples at each
@@ -414,15 +434,15 @@ Low band, lowband high:
      - 
      - extracted
    * - S21 at 4 GHz at the full band's code, less the low band's target (one code for both), corners and samples
-     - -0.85
+     - -0.97
      - 0.00
-     - 0.31
+     - 0.25
      - dB
      - extracted
    * - Gain 200 ns after lowband and trim change together, less the new setting's S21, both directions
-     - -0.089
-     - -0.066
-     - -0.021
+     - -0.082
+     - -0.055 to -0.028
+     - -0.024
      - dB
      - extracted
    * - Highest Vce of any HBT within 200 ns of a setting change
@@ -432,9 +452,9 @@ Low band, lowband high:
      - V
      - extracted
    * - Model against transistors, \|S21 difference\| at 4 GHz and the picked code
-     - 0.0002
-     - 0.001
-     - 0.011
+     - 0.004
+     - 0.013
+     - 0.023
      - dB
      - model and extracted
 
@@ -454,7 +474,7 @@ The production tester trims each part once in each gain setting, with the proced
 
 1. Power the part at 1.8 V with iref flowing and pd low.
 2. With lowband low, measure S21 at 6.85 GHz, from a 50 ohm source into 50 ohm with 150 fF, at each of the 16 codes. With lowband high, measure S21 at 4 GHz at each code.
-3. Call ``::jaslna::trim::run_settings PART MEASURE -record FILE``, where MEASURE is a command that takes the setting (full or low) and a code and returns S21 in dB. In each setting it picks the code whose S21 lies nearest that setting's typical value, 12.75 dB at 6.85 GHz in the full band and 16.52 dB at 4 GHz in the low band (S21 at the typical corner and code 5), and judges it.
+3. Call ``::jaslna::trim::run_settings PART MEASURE -record FILE``, where MEASURE is a command that takes the setting (full or low) and a code and returns S21 in dB. In each setting it picks the code whose S21 lies nearest that setting's typical value, 12.86 dB at 6.85 GHz in the full band and 16.75 dB at 4 GHz in the low band (S21 at the typical corner and code 5, at the pad), and judges it.
 4. Program both codes. The chip applies the low band's code whenever it raises lowband, so lowband and trim change together. A part whose best code still misses by more than 1 dB in either setting is returned as rejected and must not be shipped.
 
 Each part adds one line to the record: part, then code, S21 at that code and S21 at code 5 for the full band and again for the low band, and the status (trimmed or rejected). ``::jaslna::trim::run PART MEASURE -setting full|low`` trims one setting alone. The procedure fails, and records nothing, on a measurement that is missing, not a number or not finite.
@@ -474,7 +494,7 @@ Its behaviour is a handful of formulas in the parameters of one corner, held for
 - pd high gives no output and the sleep current.
 - An unknown or floating pd, or an unknown trim bit or lowband while pd is low, gives NaN at rfout and icc and an error message. A missing iref gives no output and a warning.
 
-The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15 in both settings, the buffer into 50 ohm and 150 fF, the input network, the signal path's noise and a two-tone in both settings, and one wake-up run in which the pins, sleep logic, supply, DAC, mirror, gain stage and buffer wake together. In each block run the neighbouring blocks that it leaves out are stood in for by what their own runs measured: the DAC's current as a sink into the mirror, the header as its on-resistance, and the sleep block's switch-gate inverters as their measured output resistance, because the gates are not at RF ground and an ideal gate drive reads 0.3 dB high at 6.85 GHz. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both. The bench also runs the whole macro's wake-up in its own setting, to hold the model's delay to the transistors'.
+The parameters come from block simulations at each corner, made by bench/model.tcl in every sign-off run. It simulates the bias current at every code through the pins, the gain stage with its load and feedback as a two-port at the currents of codes 0, 5 and 15 in both settings, the buffer into 50 ohm and 150 fF, the input network (the pad, the ESD pair and Lin, as the macro has them), the signal path's noise and a two-tone in both settings, and one wake-up run in which the pins, sleep logic, supply, DAC, mirror, gain stage and buffer wake together. In each block run the neighbouring blocks that it leaves out are stood in for by what their own runs measured: the DAC's current as a sink into the mirror, the header as its on-resistance, and the sleep block's switch-gate inverters as their measured output resistance, because the gates are not at RF ground and an ideal gate drive reads 0.3 dB high at 6.85 GHz. The block two-ports are cascaded in measure/model.py. The model's S21 is never taken from a run of the whole macro, so the comparison below is a check of both. The bench also runs the whole macro's wake-up in its own setting, to hold the model's delay to the transistors'.
 
 .. list-table:: Model against the extracted macro, full band at 6.85 GHz, same run
    :header-rows: 1
@@ -486,51 +506,56 @@ The parameters come from block simulations at each corner, made by bench/model.t
      - \|Difference\| (dB)
      - Wake-up, model (ns)
      - Wake-up at code 5, extracted (ns)
+     - IIP3, model (dBm)
    * - typical
      - 5
-     - 12.731
-     - 12.748
-     - 0.017
-     - 213
-     - 194
+     - 12.853
+     - 12.862
+     - 0.008
+     - 214
+     - 195
+     - -10.3
    * - slow_cold
      - 5
-     - 12.849
-     - 12.873
-     - 0.023
-     - 317
+     - 13.008
+     - 13.022
+     - 0.014
+     - 318
      - 289
+     - -13.0
    * - fast_hot
      - 6
-     - 12.937
-     - 12.931
-     - 0.006
-     - 197
-     - 178
+     - 13.029
+     - 13.009
+     - 0.020
+     - 195
+     - 176
+     - -8.3
    * - slow_hot
-     - 8
-     - 12.812
-     - 12.796
-     - 0.016
+     - 7
+     - 12.787
+     - 12.727
+     - 0.060
      - 207
      - 188
+     - -8.5
 
-In the low band at 4 GHz the model lies within 0.011 dB of the extracted macro at every corner, and its wake-up delay is 9.8 to 10.0% over the transistors'. The specification's limit on the S21 difference is 0.5 dB at every corner, and the model's delay must lie 0 to 20% over the transistors'.
+In the low band at 4 GHz the model lies within 0.023 dB of the extracted macro at every corner, and its wake-up delay is 9.8 to 10.0% over the transistors'. The model's IIP3 comes from the block two-tone at each corner and is -13.3 dBm at typical in the low band. The specification's limit on the S21 difference is 0.5 dB at every corner, and the model's delay must lie 0 to 20% over the transistors'.
 
-To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the run named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
+To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the `make signoff` run of 17:42 UTC named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
 
 Plots
 -----
 
-The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the outputs of the run named above, at each corner's picked code.
+The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the outputs of the `make signoff` run of 17:42 UTC named above (the same figures as the release run), at each corner's picked code.
 
 .. figure:: datasheet_s21_s11.png
 
-   S21 and S11 from 0.5 to 20 GHz, extracted, every corner, full band above and low band below. Each setting's band is shaded.
+   S21 and S11 at the pad from 0.5 to 20 GHz, extracted, every corner, full band above and low band below. Each setting's band is shaded.
 
 .. figure:: datasheet_nf.png
 
-   Noise figure in each setting's band, extracted, every corner.
+   Noise figure at the pad in each setting's band, extracted, every corner.
 
 .. figure:: datasheet_stability.png
 

@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 3
      - The input budget took 150 to 200 fF at Q1's base. With the real 207 fF at slow_hot and the Rin of finding 2, S11 is -7.7 dB at 10.6 GHz.
      - high
-     - Rin near 50 ohm from finding 2 and Q1 kept at 18 emitters. Lin is a fixed part. Simulation put its best value at 0.4 nH with Lp at 0.25 nH, because the shunt-peaking load raises Rin at the top of the band.
+     - Rin near 50 ohm from finding 2 and Q1 kept at 18 emitters. Lin is a fixed part. Simulation put its best value at 0.4 nH with Lp at 0.25 nH, because the shunt-peaking load raises Rin at the top of the band. Lin is 0.78 nH since the pad and ESD pair joined the input (finding 26).
      - rf (s11_band) at every corner; the extracted core is pending (drawn_core)
    * - 4
      - All clamps and the header switched together. A weak discharge left vcc_rf charged for microseconds, Q2 could see 1.77 V at fast_hot, and Q3's base stayed near 1.8 V in sleep.

@@ -179,8 +179,8 @@ proc ::jaslna::bench::dut {} {
 }
 
 # TRIM SWEEP
-# All 16 codes of every setting run in one ngspice session with alterparam, so a mismatch
-# sample keeps its draw. Returns a dict of setting to a dict of code to S21 in dB. The low
+# All 16 codes of every setting run in one ngspice session, so a mismatch sample keeps its
+# draw. Returns a dict of setting to a dict of code to S21 in dB. The low
 # band's sweep also takes S11 at the bottom of its group, 3.1 GHz, and a caller that names
 # s11_table receives it there as a dict of code to S11 in dB.
 proc ::jaslna::bench::trim_tables {settings {s11_table ""}} {

@@ -26,8 +26,8 @@ xq2h col cbase q1c vss npn13G2 Nx=2
 * FEEDBACK
 * Rfa alone in the low band; Rfa with the switched Rfb gives 450 ohm in the full band.
 xrfa col fb vss rppd w=2u l=5.11u b=0             ; 700 ohm, the low band's feedback with its 52 ohm load
-xmsf col rf_gate fsw vcc_rf sg13_hv_pmos w=60u l=0.45u ng=6 ad=11.4p as=14.4p pd=42u ps=48u   ; about 190 ohm, a sixth of its branch
-xrfb fsw fb vss rppd w=1u l=3.68u b=0             ; 1.03 kohm, with the switch 1.26 kohm
+xmsf col rf_gate fsw vcc_rf sg13_hv_pmos w=60u l=0.45u ng=6 ad=11.4p as=14.4p pd=42u ps=48u   ; about 200 ohm at typical, a sixth of its branch
+xrfb fsw fb vss rppd w=1u l=3.68u b=0             ; 1.03 kohm, with the switch 1.23 kohm at typical
 xcf fb base cap_cmim w=37u l=37u                  ; 2 pF, DC block only
 
 * CASCODE BASE

@@ -110,7 +110,7 @@ The trim procedure picks these codes in the full band (6.85 GHz, target 12.86 dB
 
 Before trim, S21 at code 5 spreads from 12.39 to 13.37 dB over the samples at typical in the full band, and from 16.32 to 17.22 dB at 4 GHz in the low band. With one code for both settings, the low band would sit 0.69 to 0.97 dB under its target at slow_hot over the samples, which is why the tester records two codes. With iref 25% low or high, the trim still trims in both settings at every corner (printed rows, error -0.66 to +0.20 dB, codes 3 to 15), which is the reference tolerance that the datasheet states.
 
-The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb at 1.03 kohm (1.26 kohm with its switch). The Rf switch's well is tied to vcc_rf, so the open switch no longer couples the collector to Rfb, which gave the low band 0.5 to 0.9 dB more gain and a flat response. The margins at the pad are 1.69 dB on the full band's S11 (own -10 dB row), 1.67 dB on the low band's S11 and 0.68 dB on the low band's S21. The model's S21 comes from block runs at each corner (bench/model.tcl), which see the same pad and pair, never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.37 V and 1.44 V there at fast_hot. CI's planted faults are a sleep-sequencing slip (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers (caught by the bias step row of the model bench), switch gates driven in the wrong phase (caught by the low band's S21 row) and the ESD pair joined on the core's side of Lin (caught by the full band's own S11 row at the pad, -8.93 dB at slow_hot).
+The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb at 1.03 kohm (1.23 kohm with its switch at typical). The Rf switch's well is tied to vcc_rf, so the open switch no longer couples the collector to Rfb, which gave the low band 0.5 to 0.9 dB more gain and a flat response. The margins at the pad are 1.69 dB on the full band's S11 (own -10 dB row), 1.67 dB on the low band's S11 and 0.68 dB on the low band's S21. The model's S21 comes from block runs at each corner (bench/model.tcl), which see the same pad and pair, never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.37 V and 1.44 V there at fast_hot. CI's planted faults are a sleep-sequencing slip (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers (caught by the bias step row of the model bench), switch gates driven in the wrong phase (caught by the low band's S21 row) and the ESD pair joined on the core's side of Lin (caught by the full band's own S11 row at the pad, -8.93 dB at slow_hot).
 
 ## Drawn leaves
 

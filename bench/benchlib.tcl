@@ -6,8 +6,8 @@ namespace eval ::jaslna::bench {
     # Every HBT, and the nets at its terminals
     variable vce_devices {q1 q2 q3 q4 qb qd2 qd3}
     variable vce_nets {
-        xdut.vcc_rf xdut.col xdut.xgain.q1c xdut.xbuf.e3 xdut.xbuf.e4
-        xdut.vbias xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.e3r
+        xdut.vcc_rf xdut.xcore.col xdut.xcore.xgain_q1c xdut.xcore.xbuf_e3 xdut.xcore.xbuf_e4
+        xdut.xcore.vbias xdut.xcore.xbias_d2 xdut.xcore.xbias_d3 xdut.xcore.xbias_e3r
     }
 
     variable s11_frequency 3.1e9    ;# the low band's S11 in the trim sweep
@@ -113,12 +113,16 @@ proc ::jaslna::bench::defaults {} {
 
 # NGSPICE RUN
 # A run fails on any error line, a non-zero exit or a missing figure, never on a figure's value.
-proc ::jaslna::bench::simulate {name title body {sources 1}} {
+# A bench that builds its own netlist passes it as circuit.
+proc ::jaslna::bench::simulate {name title body {sources 1} {circuit ""}} {
     set folder [env SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set messages [file join $folder $name.err]
-    write_file $deck "$title\n[netlist $sources]\n$body\n.end\n"
+    if {$circuit eq ""} {
+        set circuit [netlist $sources]
+    }
+    write_file $deck "$title\n$circuit\n$body\n.end\n"
 
     # stderr goes to a file of its own, so that no message lands inside a printed number
     if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
@@ -260,13 +264,13 @@ proc ::jaslna::bench::trim {} {
 # Each HBT's Vce by the nets at its terminals, since extraction renumbers the devices.
 proc ::jaslna::bench::vce_probes {} {
     return [join [list \
-        "let vce_q1 = v(xdut.xgain.q1c)" \
-        "let vce_q2 = v(xdut.col) - v(xdut.xgain.q1c)" \
-        "let vce_q3 = v(xdut.vcc_rf) - v(xdut.xbuf.e3)" \
-        "let vce_q4 = v(xdut.xbuf.e3) - v(xdut.xbuf.e4)" \
-        "let vce_qb = v(xdut.vbias)" \
-        "let vce_qd2 = v(xdut.xbias.d2)" \
-        "let vce_qd3 = v(xdut.xbias.d3) - v(xdut.xbias.e3r)"] \n]
+        "let vce_q1 = v(xdut.xcore.xgain_q1c)" \
+        "let vce_q2 = v(xdut.xcore.col) - v(xdut.xcore.xgain_q1c)" \
+        "let vce_q3 = v(xdut.vcc_rf) - v(xdut.xcore.xbuf_e3)" \
+        "let vce_q4 = v(xdut.xcore.xbuf_e3) - v(xdut.xcore.xbuf_e4)" \
+        "let vce_qb = v(xdut.xcore.vbias)" \
+        "let vce_qd2 = v(xdut.xcore.xbias_d2)" \
+        "let vce_qd3 = v(xdut.xcore.xbias_d3) - v(xdut.xcore.xbias_e3r)"] \n]
 }
 
 proc ::jaslna::bench::numbers {what values} {

@@ -11,16 +11,17 @@ namespace eval ::jaslna::model {
 }
 
 # TOP-LEVEL LINES
-# Inductors and wire loads are taken from the macro's own top level, so that every block run
-# sees exactly the parts that the whole macro has around it.
-proc ::jaslna::model::top {args} {
+# Inductors and the application circuit are taken from the macro's own top level, and the route
+# capacitance between leaves from the core's extraction, so that every block run sees exactly
+# the parts that the whole macro has around it.
+proc ::jaslna::model::lines_of {file names} {
     variable root
     set lines {}
-    set text [::jaslna::bench::read_file [file join $root spice jaslna.spice]]
-    foreach name $args {
+    set text [::jaslna::bench::read_file [file join $root {*}$file]]
+    foreach name $names {
         set found [regexp -line -inline "^$name\\s.*" $text]
         if {[llength $found] != 1} {
-            error "spice/jaslna.spice has no single line for $name"
+            error "[file join {*}$file] has no single line for $name"
         }
         set line [string trim [lindex [split [lindex $found 0] ";"] 0]]
         lappend lines [regsub -all {\yvss\y} $line 0]
@@ -28,9 +29,17 @@ proc ::jaslna::model::top {args} {
     return [join $lines \n]
 }
 
+proc ::jaslna::model::top {args} {
+    return [lines_of {spice jaslna.spice} $args]
+}
+
+proc ::jaslna::model::route {args} {
+    return [lines_of {bench route_loads.spice} $args]
+}
+
 # The chip's pad, ESD pair and Lin between rfin and gin, as the macro has them.
 proc ::jaslna::model::input_network {} {
-    return [top xesdvdd xesdvss cpad cend_pad xlin cend_core cw_gin]
+    return [join [list [top xesdvdd xesdvss cpad cend_pad xlin cend_core] [route cw_gin]] \n]
 }
 
 proc ::jaslna::model::path {name} {
@@ -56,7 +65,7 @@ proc ::jaslna::model::bias_fixture {} {
         "idac pdac 0 dc {i_dac}" \
         "ifix pfix 0 dc {i_fix}" \
         "xbias vcc 0 pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias" \
-        [top cw_pdac cw_pfix cw_vbias cw_vb2 cw_vb3]] \n]
+        [route cw_pdac cw_pfix cw_vbias cw_vb2 cw_vb3]] \n]
 }
 
 # vcc_rf through the header's on-resistance, with the decoupling and any other block's current.
@@ -87,7 +96,7 @@ proc ::jaslna::model::gain_fixture {} {
         [gate_fixture] \
         "xgain gin col 0 vbias vb2 clamp_q1 clamp_cascode rf_gate vcc_rf jaslna_gain" \
         "xload col tap 0 rl_gate jaslna_load" \
-        [top xlp cw_col cw_tap cwell]] \n]
+        [top xlp cwell] [route cw_col cw_tap]] \n]
 }
 
 # Control lines that set one sweep point's parameters.
@@ -134,7 +143,7 @@ proc ::jaslna::model::supply_fixture {dac_out dac_fix lowband_pin} {
         "xdecap vcc_rf 0 jaslna_decap" \
         "xdac nref $dac_out $dac_fix t3 t2 t1 t0 0 jaslna_dac" \
         "xbias vcc 0 pdac pfix vbias vb2 vb3 on_late clamp_cascode jaslna_bias" \
-        [top cw_pdac cw_pfix cw_nref cw_vbias cw_vb2 cw_vb3]] \n]
+        [route cw_pdac cw_pfix cw_nref cw_vbias cw_vb2 cw_vb3]] \n]
 }
 
 # GATE DRIVE
@@ -212,7 +221,7 @@ proc ::jaslna::model::signal_path {source} {
         $source \
         [input_network] \
         "xbuf col rfout vcc_rf 0 vb3 jaslna_buffer" \
-        [top cw_rfout] \
+        [route cw_rfout] \
         "rload rfout 0 50 noisy=0" \
         "cload rfout 0 150f"] \n]
 }
@@ -296,7 +305,7 @@ proc ::jaslna::model::wake_chain {} {
         "xload col tap 0 rl_gate jaslna_load" \
         "xbuf col rfout vcc_rf 0 vb3 jaslna_buffer" \
         [input_network] \
-        [top xlp cw_col cw_tap cwell cw_rfout] \
+        [top xlp cwell] [route cw_col cw_tap cw_rfout] \
         "rsrc rfin 0 50" \
         "rload rfout 0 50" \
         "cload rfout 0 150f" \
@@ -415,7 +424,7 @@ set gain_z [::jaslna::model::zparameters gain_z "jaslna gain stage, load and fee
 
 # The buffer carries the gain stage's nominal current through the header beside its own.
 set buffer_fixture [join [list [::jaslna::model::rail_fixture] [::jaslna::model::bias_fixture] \
-    "xbuf col rfout vcc_rf 0 vb3 jaslna_buffer" [::jaslna::model::top cw_rfout]] \n]
+    "xbuf col rfout vcc_rf 0 vb3 jaslna_buffer" [::jaslna::model::route cw_rfout]] \n]
 set buffer_z [lindex [::jaslna::model::zparameters buffer_z "jaslna buffer Z-parameters" \
     $buffer_fixture col rfout "$params i_other=[dict get $wake full iq1]"] 0]
 set input_z [lindex [::jaslna::model::zparameters input_z "jaslna input network Z-parameters" \

@@ -43,25 +43,25 @@ foreach case 0 1 2 3 4
   reset
 
   save vcc vcc#branch viref#branch l.xdut.xlp.lcoil#branch
-  save xdut.vcc_rf xdut.col xdut.xgain.q1c xdut.xbuf.e3 xdut.xbuf.e4 xdut.vbias xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.e3r
-  save xdut.xgain.base xdut.xgain.cbase xdut.xbuf.b3 xdut.vb3 xdut.xbias.bb
+  save xdut.vcc_rf xdut.xcore.col xdut.xcore.xgain_q1c xdut.xcore.xbuf_e3 xdut.xcore.xbuf_e4 xdut.xcore.vbias xdut.xcore.xbias_d2 xdut.xcore.xbias_d3 xdut.xcore.xbias_e3r
+  save xdut.xcore.xgain_base xdut.xcore.xgain_cbase xdut.xcore.xbuf_b3 xdut.xcore.vb3 xdut.xcore.xbias_bb
   tran 0.5n $stop
 
   * every HBT: Q1, Q2, Q3, Q4, Qb, Qd2, Qd3
-  let vce_1 = v(xdut.xgain.q1c)
-  let vce_2 = v(xdut.col) - v(xdut.xgain.q1c)
-  let vce_3 = v(xdut.vcc_rf) - v(xdut.xbuf.e3)
-  let vce_4 = v(xdut.xbuf.e3) - v(xdut.xbuf.e4)
-  let vce_b = v(xdut.vbias)
-  let vce_d2 = v(xdut.xbias.d2)
-  let vce_d3 = v(xdut.xbias.d3) - v(xdut.xbias.e3r)
-  let vb_1 = abs(v(xdut.xgain.base))
-  let vb_2 = abs(v(xdut.xgain.cbase))
-  let vb_3 = abs(v(xdut.xbuf.b3))
-  let vb_4 = abs(v(xdut.vb3))
-  let vb_b = abs(v(xdut.xbias.bb))
-  let vb_d2 = abs(v(xdut.xbias.d2))
-  let vb_d3 = abs(v(xdut.xbias.d3))
+  let vce_1 = v(xdut.xcore.xgain_q1c)
+  let vce_2 = v(xdut.xcore.col) - v(xdut.xcore.xgain_q1c)
+  let vce_3 = v(xdut.vcc_rf) - v(xdut.xcore.xbuf_e3)
+  let vce_4 = v(xdut.xcore.xbuf_e3) - v(xdut.xcore.xbuf_e4)
+  let vce_b = v(xdut.xcore.vbias)
+  let vce_d2 = v(xdut.xcore.xbias_d2)
+  let vce_d3 = v(xdut.xcore.xbias_d3) - v(xdut.xcore.xbias_e3r)
+  let vb_1 = abs(v(xdut.xcore.xgain_base))
+  let vb_2 = abs(v(xdut.xcore.xgain_cbase))
+  let vb_3 = abs(v(xdut.xcore.xbuf_b3))
+  let vb_4 = abs(v(xdut.xcore.vb3))
+  let vb_b = abs(v(xdut.xcore.xbias_bb))
+  let vb_d2 = abs(v(xdut.xcore.xbias_d2))
+  let vb_d3 = abs(v(xdut.xcore.xbias_d3))
   let ivcc = -vcc#branch
   * The gain stage's collector current is read in Lp, because extraction renumbers the HBTs.
   let iq1 = -l.xdut.xlp.lcoil#branch
@@ -118,9 +118,9 @@ foreach case 0 1 2 3 4
   end
   if $case = 4
     let pulse_vce_max_v = vce_max_v
-    meas tran pulse_base_q1 find v(xdut.xgain.base) at=1799n
-    meas tran pulse_base_q2 find v(xdut.xgain.cbase) at=1799n
-    meas tran pulse_base_q3 find v(xdut.xbuf.b3) at=1799n
+    meas tran pulse_base_q1 find v(xdut.xcore.xgain_base) at=1799n
+    meas tran pulse_base_q2 find v(xdut.xcore.xgain_cbase) at=1799n
+    meas tran pulse_base_q3 find v(xdut.xcore.xbuf_b3) at=1799n
     print pulse_vce_max_v pulse_base_q1 pulse_base_q2 pulse_base_q3
   end
 end

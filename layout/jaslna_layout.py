@@ -824,6 +824,145 @@ def draw_bias(cell):
         label(cell, "Metal2", line.center().x, line.center().y, net)
 
 
+# HARD MACRO HELPERS
+DRAWERS = {}          # leaf name to its draw function, filled by main
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+         "TopMetal1": 1.64, "TopMetal2": 2.0}
+STACK_SIDE = {"Metal2": 0.5, "Metal3": 0.5, "Metal4": 0.5, "Metal5": 0.5, "TopMetal1": 1.7,
+              "TopMetal2": 2.2}
+
+
+class Leaf:
+    """A drawn leaf placed in the core, with its labelled pads in the core's frame."""
+
+    def __init__(self, core, name, left, bottom):
+        layout = core.layout()
+        cell = layout.create_cell(name)
+        DRAWERS[name](cell)
+        box = cell.dbbox()
+        self.offset = pya.DVector(snap(left - box.left), snap(bottom - box.bottom))
+        self.instance = core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(self.offset)))
+        self.cell, self.name = cell, name
+        self.box = box.moved(self.offset)
+        self.pads = {}
+        for metal, number in METAL_LAYER.items():
+            labels = layout.find_layer(number, LABEL_DATATYPE)
+            if labels is None:
+                continue
+            drawn = pya.Region(cell.shapes(layout.layer(number, 0))).merged()
+            for text in cell.shapes(labels).each():
+                point = text.text.trans.disp
+                for polygon in drawn.each():
+                    if polygon.inside(point):
+                        pad = polygon.bbox().to_dtype(layout.dbu).moved(self.offset)
+                        self.pads[text.text.string] = (metal, pad)
+
+    def pad(self, port):
+        if port not in self.pads:
+            raise SystemExit(f"jaslna_layout: {self.name} has no labelled pad {port}")
+        return self.pads[port]
+
+
+def child_region(core, metal, box):
+    """Every drawn shape of the placed leaves on one metal that comes near the box."""
+    layout = core.layout()
+    index = layout.find_layer(METAL_LAYER[metal], 0)
+    search = box.enlarged(SPACE[metal] + 0.01, SPACE[metal] + 0.01).to_itype(layout.dbu)
+    region = pya.Region()
+    for instance in core.each_inst():
+        child = layout.cell(instance.cell_index)
+        shapes = pya.Region(child.begin_shapes_rec_overlapping(index, search.transformed(
+            instance.trans.inverted())))
+        region += shapes.transformed(instance.trans)
+    return region.merged() & pya.Region(search)
+
+
+class Checker:
+    """Keeps the core's own straps clear of leaf shapes that are not on their net."""
+
+    def __init__(self, core):
+        self.core, self.problems = core, []
+
+    def clear(self, metal, box, net, allowed=()):
+        near = child_region(self.core, metal, box)
+        for own in allowed:
+            near -= pya.Region(own.enlarged(SPACE[metal], SPACE[metal]).to_itype(
+                self.core.layout().dbu))
+        if not near.is_empty():
+            where = near.bbox().to_dtype(self.core.layout().dbu)
+            self.problems.append(f"{net} on {metal} at {box} meets a leaf shape at {where}")
+        return box
+
+
+def landing(core, checker, leaf, port, top, side=None):
+    """Via stack from a port's pad up to the top metal, at the first spot inside the pad where
+    every metal between keeps its space from the leaf's other shapes."""
+    metal, pad = leaf.pad(port)
+    low, high = METALS.index(metal), METALS.index(top)
+    if high <= low:
+        return pad
+    side = side or STACK_SIDE[top]
+    width, height = min(side, pad.width()), min(side, pad.height())
+    if top in ("TopMetal1", "TopMetal2"):
+        width, height = side, side
+    step = 0.05
+    columns = max(1, int((pad.width() - width) / step) + 1)
+    rows = max(1, int((pad.height() - height) / step) + 1)
+    centre = pad.center()
+    spots = sorted(((column, row) for column in range(columns) for row in range(rows)),
+                   key=lambda spot: abs(pad.left + spot[0] * step + width / 2 - centre.x)
+                   + abs(pad.bottom + spot[1] * step + height / 2 - centre.y))
+    for column, row in spots:
+        x, y = pad.left + column * step, pad.bottom + row * step
+        box = pya.DBox(x, y, x + width, y + height)
+        if all(child_region(core, METALS[level], box).is_empty()
+               for level in range(low + 1, high + 1)):
+            return via_stack(core, metal, top, box.left, box.bottom, box.right, box.top)
+    checker.problems.append(f"{leaf.name}.{port}: no clear spot on its pad for a stack to {top}")
+    return via_stack(core, metal, top, pad.center().x - width / 2, pad.center().y - height / 2,
+                     pad.center().x + width / 2, pad.center().y + height / 2)
+
+
+# HARD MACRO
+def draw_core(cell):
+    check = Checker(cell)
+    rail_width = 14.0
+
+    # SIGNAL ROW, gain, load and follower along one collector strap
+    gain = Leaf(cell, "jaslna_gain", 4.0, 24.0)
+    col_y = gain.pad("col")[1].bottom + 0.95
+    load = Leaf(cell, "jaslna_load", gain.box.right + 4.0, 0.0)
+    load = move(cell, load, 0.0, col_y - load.pad("col")[1].center().y)
+    buffer = Leaf(cell, "jaslna_buffer", load.box.right + 4.0, 0.0)
+    buffer = move(cell, buffer, 0.0, col_y - buffer.pad("col")[1].center().y)
+
+    # RAIL AND DECOUPLING, then the bias and control leaves beyond the rail
+    rail_low = max(gain.box.top, buffer.box.top) + 4.0
+    decap = Leaf(cell, "jaslna_decap", 0.0, rail_low + rail_width + 4.0)
+    supply = Leaf(cell, "jaslna_supply", 0.0, decap.box.top + 4.0)
+    left_column = 4.0
+    bias = Leaf(cell, "jaslna_bias", left_column, rail_low + rail_width + 4.0)
+    dac = Leaf(cell, "jaslna_dac", left_column, bias.box.top + 6.0)
+    sleep = Leaf(cell, "jaslna_sleep", left_column, dac.box.top + 6.0)
+    right = max(buffer.box.right, decap.box.width() + max(bias.box.right, sleep.box.right) + 12.0) + 4.0
+    decap = move(cell, decap, right - 4.0 - decap.box.right, 0.0)
+    supply = move(cell, supply, decap.box.right - supply.box.right, 0.0)
+    for leaf in (gain, load, buffer, decap, supply, bias, dac, sleep):
+        print(f"jaslna_layout: {leaf.name} at {leaf.box}")
+    for problem in check.problems:
+        print(f"jaslna_layout: core: {problem}")
+
+
+def move(core, leaf, dx, dy):
+    """The same leaf shifted; its cell is drawn once."""
+    leaf.instance.transform(pya.DTrans(pya.DVector(snap(dx), snap(dy))))
+    leaf.offset += pya.DVector(snap(dx), snap(dy))
+    shift = pya.DVector(snap(dx), snap(dy))
+    leaf.box = leaf.box.moved(shift)
+    leaf.pads = {name: (metal, pad.moved(shift)) for name, (metal, pad) in leaf.pads.items()}
+    return leaf
+
+
 # MAIN
 def new_leaf(name):
     layout = pya.Layout()
@@ -844,6 +983,7 @@ def main():
     drawers = {"jaslna_" + name[len("draw_"):]: function
                for name, function in globals().items()
                if name.startswith("draw_") and callable(function)}
+    DRAWERS.update(drawers)
     wanted = globals().get("leaf", "")
     names = wanted.split(",") if wanted else sorted(drawers)
     for name in names:

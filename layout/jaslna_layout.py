@@ -740,6 +740,222 @@ def draw_bias(cell):
         label(cell, "Metal2", line.center().x, line.center().y, net)
 
 
+# SUPPLY HEADER
+HEADER_ROWS = 2
+BAND, BAND_GAP = 2.9, 0.4     # Metal2 source and drain bands across a header row
+BAND_INSET = 0.3              # keeps the band pads clear of the gate pads at the row's edge
+SPINE, SPINE_GAP = 1.6, 0.48  # Metal3 spines over the header
+LANDING = 6.0                 # via stacks from the collectors to TopMetal2
+LANDING_PITCH = 10.0
+
+
+def header_bands(activ):
+    """Band boxes of one header row, bottom to top, drains first."""
+    low = activ.bottom + BAND_INSET
+    return [("vcc_rf" if index % 2 == 0 else "vcc",
+             low + index * (BAND + BAND_GAP), low + index * (BAND + BAND_GAP) + BAND)
+            for index in range(round((activ.height() - 2 * BAND_INSET + BAND_GAP)
+                                     / (BAND + BAND_GAP)))]
+
+
+def band_pads(cell, stripes, low, high):
+    """Metal1 pads with Via1 columns over the given stripes, inside one band."""
+    for stripe in stripes:
+        middle = stripe.center().x
+        via_array(cell, strap(cell, "Metal1", middle - VIA_PAD / 2, low,
+                              middle + VIA_PAD / 2, high), 0)
+
+
+def tap_strip(cell, x1, x2, y):
+    """ntap1 strip along a header row, its Metal1 doubled on Metal2 with a full Via1 row."""
+    tie = place(cell, "ntap1", x1, y, w=f"{x2 - x1:g}u", l="1u")
+    metal = shapes_of(cell, tie, 8)[0]
+    band = strap(cell, "Metal2", metal.left, metal.bottom, metal.right, metal.top)
+    via_array(cell, band, 0)
+    return band
+
+
+def draw_supply(cell):
+    size = schematic_sizes(cell.name)
+    header = size["xmh"]
+    fingers = int(header["ng"]) // HEADER_ROWS
+    finger_w = microns(header["w"]) / int(header["ng"])
+    nmos_x, gate_left = 4.0, (11.0, 12.5)
+    column_x = 13.5
+    row_y = [13.0, 36.8]
+    rf_collector, vcc_collector = (2.0, 9.0), (65.5, 74.5)
+    rf_top, vcc_bottom, height = 58.0, 63.5, 80.0
+    loop_low, loop_high = 2.5, 4.5
+
+    # KEEPER AND PULL-UP, left of the header in its well
+    # The ntap1 column at their left keeps every P+ of both within 20 um of a tie (LU.a).
+    column = place(cell, "ntap1", column_x, row_y[0], w="1u",
+                   l=f"{row_y[1] + 20.0 - row_y[0]:g}u")
+    column_metal = shapes_of(cell, column, 8)[0]
+    keep = place(cell, "pmosHV", column_x + 1.0 + TIE_GAP, 30.0, w=size["xmkeep"]["w"],
+                 l=size["xmkeep"]["l"], ng="1")
+    keep_activ = shapes_of(cell, keep, 1)[0]
+    pull_up = place(cell, "pmosHV", 21.0, row_y[1], w=size["xmoff"]["w"], l=size["xmoff"]["l"],
+                    ng=size["xmoff"]["ng"])
+    pull_up_activ = shapes_of(cell, pull_up, 1)[0]
+
+    # HEADER ROWS, gates facing the channel between them
+    left = max(keep_activ.right, pull_up_activ.right) + 1.2
+    rows = [place(cell, "pmosHV", left, y, w=f"{finger_w * fingers:g}u", l=header["l"],
+                  ng=f"{fingers}") for y in row_y]
+    activ = [shapes_of(cell, row, 1)[0] for row in rows]
+    right = activ[0].right
+    gate_right = (right + 1.0, right + 2.5)
+    width = math.ceil(gate_right[1] + 3.6)
+    bars = [gate_bar(cell, rows[0]), gate_bar(cell, rows[1], above=False)]
+
+    # Band pads, sources on the even stripes
+    bands = []
+    for row, box in zip(rows, activ):
+        stripes = shapes_of(cell, row, 8)
+        for net, low, high in header_bands(box):
+            band_pads(cell, stripes[0 if net == "vcc" else 1::2], low, high)
+            bands.append((net, low, high))
+
+    # Pull-up sources on the row's vcc bands, drains down to the gate line
+    pull_up_stripes = shapes_of(cell, pull_up, 8)
+    for net, low, high in header_bands(activ[1]):
+        if net == "vcc":
+            band_pads(cell, pull_up_stripes[::2], low, high)
+            via_array(cell, pya.DBox(column_metal.left, low, column_metal.right, high), 0)
+    for drain in pull_up_stripes[1::2]:
+        strap(cell, "Metal1", drain.left, bars[1].bottom, drain.right, drain.bottom)
+    strap(cell, "Metal1", pull_up_stripes[1].left, bars[1].bottom, bars[1].left, bars[1].top)
+
+    # Keeper: source to the well column, drain up to the gate line, gate down to the ring
+    keep_source, keep_drain = shapes_of(cell, keep, 8)
+    strap(cell, "Metal1", column_metal.right - 0.1, keep_source.bottom, keep_source.right,
+          keep_source.top)
+    strap(cell, "Metal1", keep_drain.left, keep_drain.top, keep_drain.right, bars[0].top)
+    strap(cell, "Metal1", keep_drain.left, bars[0].bottom, bars[0].left, bars[0].top)
+    keep_gate = gate_contact(cell, keep, above=False)[0]
+    middle = keep_gate.center().x
+    strap(cell, "Metal1", middle - 0.15, 0.8, middle + 0.15, keep_gate.top)
+
+    # WELL TIES, below, between and above the rows
+    taps = [tap_strip(cell, left - 0.5, right + 0.5, y)
+            for y in (row_y[0] - 2.0, activ[0].top + 1.4, activ[1].top + 1.0)]
+    drawn = {}
+    for net, low, high in bands:
+        start = column_metal.left - 0.1 if net == "vcc" and low > activ[1].bottom else left
+        drawn[net, low] = strap(cell, "Metal2", start, low, right, high)
+    well = pya.DBox(column_x - 0.62, row_y[0] - 2.62, right + 1.12, activ[1].top + 2.62)
+    cover(cell, NWELL, well)
+    cover(cell, THICK_OXIDE, well)
+
+    # GATE LOOP, the channel straps joined at both ends and returned under the drain collector
+    # The drivers sit at the left end. The return strap takes their drive to the right end,
+    # so the last finger switches with the first.
+    for bar in bars:
+        via_array(cell, pya.DBox(min(bar.left, left - 1.0), bar.bottom, bar.right, bar.top), 0)
+        middle = bar.center().y
+        strap(cell, "Metal2", gate_left[0], middle - 0.3, gate_right[1], middle + 0.3)
+    strap(cell, "Metal2", gate_left[0], loop_low, gate_right[1], loop_high)
+    strap(cell, "Metal2", gate_right[0], loop_low, gate_right[1], bars[1].center().y + 0.3)
+    strap(cell, "Metal2", gate_left[0], loop_low, gate_left[1], 48.0)
+
+    # SPINES, alternating sources up to the vcc collector and drains down to the vcc_rf one
+    pairs = int(activ[0].width() // (2 * (SPINE + SPINE_GAP)))
+    pitch = activ[0].width() / pairs
+    spines = []
+    for pair in range(pairs):
+        x = left + pair * pitch
+        spines.append(("vcc", strap(cell, "Metal3", x, taps[0].bottom - 0.2, x + SPINE,
+                                    vcc_collector[1])))
+        x += pitch / 2
+        spines.append(("vcc_rf", strap(cell, "Metal3", x, rf_collector[0], x + SPINE,
+                                       activ[1].top - BAND_INSET)))
+    crossings = [(net, box) for (net, low), box in drawn.items()]
+    crossings += [("vcc", tap) for tap in taps]
+    for net, band in crossings:
+        for spine_net, spine in spines:
+            if spine_net == net and spine.left < band.right and spine.right > band.left:
+                via_array(cell, band & spine, 1)
+
+    # COLLECTORS AND SUPPLY STRAPS
+    # TopMetal2 vcc_rf covers the header in two arms, since no TopMetal2 may be wider than
+    # 30 um without slits (Slt.c). The pads at the left stay clear of both straps.
+    landings = int((width - 6.0 - LANDING) // LANDING_PITCH) + 1
+    spacing = (width - 6.0 - LANDING) / (landings - 1)
+    for low, high in (rf_collector, vcc_collector):
+        strap(cell, "Metal3", 3.0, low, width - 3.0, high)
+        for landing in range(landings):
+            x = 3.0 + landing * spacing
+            middle = (low + high) / 2
+            via_stack(cell, "Metal3", "TopMetal2", x, middle - LANDING / 2, x + LANDING,
+                      middle + LANDING / 2)
+    strap(cell, "TopMetal2", 0, 0, width, 18.0)
+    arm, slit = 28.0, 5.5
+    strap(cell, "TopMetal2", left - 1.0, 0, width, arm)
+    strap(cell, "TopMetal2", left - 1.0, arm + slit, width, rf_top)
+    for x in (left - 1.0, width - 4.0):
+        strap(cell, "TopMetal2", x, arm, x + 4.0, arm + slit)
+    strap(cell, "TopMetal2", 0, vcc_bottom, width, height)
+    label(cell, "TopMetal2", width / 2, 9.0, "vcc_rf")
+    label(cell, "TopMetal2", width / 2, (vcc_bottom + height) / 2, "vcc")
+
+    # RAIL DISCHARGE
+    discharge = place(cell, "nmosHV", nmos_x, 16.0, w=size["xmdis"]["w"], l=size["xmdis"]["l"],
+                      ng="1")
+    source, drain = shapes_of(cell, discharge, 8)
+    strap(cell, "Metal1", 0.8, source.bottom, source.right, source.top)
+    strap(cell, "Metal1", drain.left, 8.0, drain.right, drain.bottom)
+    via_stack(cell, "Metal1", "Metal3", drain.center().x - 0.45, 8.0, drain.center().x + 0.45,
+              10.5)
+    pad = gate_contact(cell, discharge)[0]
+    via(cell, "Metal1", "Metal3", pad.center().x, pad.center().y, STACK_PAD)
+    strap(cell, "Metal3", 0, pad.center().y - STACK_PAD / 2, pad.center().x + STACK_PAD / 2,
+          pad.center().y - STACK_PAD / 2 + 2.2)
+    label(cell, "Metal3", 1.0, pad.center().y + 0.9, "discharge")
+
+    # SOFT START, the nref mirror under the wake switch
+    mirror = place(cell, "nmosHV", nmos_x, 23.0, w=size["xmss2"]["w"], l=size["xmss2"]["l"],
+                   ng="2")
+    first, middle_stripe, last = shapes_of(cell, mirror, 8)
+    bar = gate_bar(cell, mirror, above=False)
+    via(cell, "Metal1", "Metal3", bar.center().x, bar.center().y, STACK_PAD)
+    strap(cell, "Metal3", 0, bar.center().y - 1.0, bar.center().x + STACK_PAD / 2,
+          bar.center().y + 1.0)
+    label(cell, "Metal3", 1.0, bar.center().y, "nref")
+    rail = first.top + 0.25
+    for stripe in (first, last):
+        strap(cell, "Metal1", stripe.left, stripe.top, stripe.right, rail + 0.5)
+    strap(cell, "Metal1", 0.8, rail, last.right, rail + 0.5)
+    via_stack(cell, "Metal1", "Metal3", 0, 27.0, 2.0, 29.0)
+    label(cell, "Metal3", 1.0, 28.0, "vss")
+
+    switch = place(cell, "nmosHV", middle_stripe.center().x - 0.15, 41.0, w=size["xmss1"]["w"],
+                   l=size["xmss1"]["l"], ng="1")
+    ssn, gate_drain = shapes_of(cell, switch, 8)
+    x = middle_stripe.center().x
+    band_pads(cell, [middle_stripe], middle_stripe.top - 6.0, middle_stripe.top - 0.5)
+    band_pads(cell, [ssn], ssn.bottom + 0.5, ssn.bottom + 4.0)
+    strap(cell, "Metal2", x - 0.2, middle_stripe.top - 6.0, x + 0.2, ssn.bottom + 4.0)
+    band_pads(cell, [gate_drain], ssn.bottom + 5.0, ssn.top - 0.5)
+    x = gate_drain.center().x
+    strap(cell, "Metal2", x - VIA_PAD / 2, ssn.bottom + 5.0, x + VIA_PAD / 2, ssn.top - 0.5)
+    strap(cell, "Metal2", x - VIA_PAD / 2, ssn.bottom + 5.0, gate_left[1], ssn.bottom + 7.0)
+    cover(cell, THICK_OXIDE, pya.DBox(nmos_x - 0.27, 15.4, mirror.dbbox().right, 51.6))
+
+    # WAKE, to the switch and the pull-up
+    pad = gate_contact(cell, switch)[0]
+    via(cell, "Metal1", "Metal3", pad.center().x, pad.center().y, STACK_PAD)
+    pull_up_bar = gate_bar(cell, pull_up)
+    via(cell, "Metal1", "Metal3", pull_up_bar.center().x, pull_up_bar.center().y, STACK_PAD)
+    wake = strap(cell, "Metal3", 0, 56.0, pull_up_bar.center().x + STACK_PAD / 2, 58.0)
+    strap(cell, "Metal3", pad.center().x - 0.2, pad.center().y - 0.2, pad.center().x + 0.2,
+          wake.bottom)
+    label(cell, "Metal3", 1.0, 57.0, "wake")
+
+    # TIE RING
+    tie_ring(cell, 0.8, 0.8, width - 0.8, height - 0.8)
+
+
 # MAIN
 def new_leaf(name):
     layout = pya.Layout()

@@ -1186,6 +1186,7 @@ SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5
          "TopMetal1": 1.64, "TopMetal2": 2.0}
 STACK_SIDE = {"Metal2": 0.5, "Metal3": 0.5, "Metal4": 0.5, "Metal5": 0.5, "TopMetal1": 1.7,
               "TopMetal2": 2.2}
+WIRE = 0.4            # Metal3 and Metal4 signal straps between leaves
 
 
 class Leaf:
@@ -1196,127 +1197,232 @@ class Leaf:
         cell = layout.create_cell(name)
         DRAWERS[name](cell)
         box = cell.dbbox()
+        self.cell, self.name, self.layout = cell, name, layout
         self.offset = pya.DVector(snap(left - box.left), snap(bottom - box.bottom))
         self.instance = core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(self.offset)))
-        self.cell, self.name = cell, name
-        self.box = box.moved(self.offset)
-        self.pads = {}
+        self.own = box
+
+    @property
+    def box(self):
+        return self.own.moved(self.offset)
+
+    def move(self, dx, dy):
+        shift = pya.DVector(snap(dx), snap(dy))
+        self.instance.transform(pya.DTrans(shift))
+        self.offset += shift
+        return self
+
+    def pad(self, port):
+        """Metal, bounding box and shape of the labelled pad, in the core's frame."""
+        layout = self.layout
         for metal, number in METAL_LAYER.items():
             labels = layout.find_layer(number, LABEL_DATATYPE)
             if labels is None:
                 continue
-            drawn = pya.Region(cell.shapes(layout.layer(number, 0))).merged()
-            for text in cell.shapes(labels).each():
+            for text in self.cell.shapes(labels).each():
+                if text.text.string != port:
+                    continue
                 point = text.text.trans.disp
+                drawn = pya.Region(self.cell.shapes(layout.layer(number, 0))).merged()
                 for polygon in drawn.each():
                     if polygon.inside(point):
-                        pad = polygon.bbox().to_dtype(layout.dbu).moved(self.offset)
-                        self.pads[text.text.string] = (metal, pad)
-
-    def pad(self, port):
-        if port not in self.pads:
-            raise SystemExit(f"jaslna_layout: {self.name} has no labelled pad {port}")
-        return self.pads[port]
+                        shift = pya.DTrans(self.offset).to_itrans(layout.dbu)
+                        shape = pya.Region(polygon).transformed(shift)
+                        return metal, shape.bbox().to_dtype(layout.dbu), shape
+        raise SystemExit(f"jaslna_layout: {self.name} has no labelled pad {port}")
 
 
-def child_region(core, metal, box):
-    """Every drawn shape of the placed leaves on one metal that comes near the box."""
+def leaf_shapes(core, metal, box):
+    """The placed leaves' drawn shapes on one metal within a box grown by the metal's space."""
     layout = core.layout()
     index = layout.find_layer(METAL_LAYER[metal], 0)
-    search = box.enlarged(SPACE[metal] + 0.01, SPACE[metal] + 0.01).to_itype(layout.dbu)
+    grow = SPACE[metal] + 0.005
+    search = box.enlarged(grow, grow).to_itype(layout.dbu)
     region = pya.Region()
+    if index is None:
+        return region
     for instance in core.each_inst():
         child = layout.cell(instance.cell_index)
-        shapes = pya.Region(child.begin_shapes_rec_overlapping(index, search.transformed(
-            instance.trans.inverted())))
-        region += shapes.transformed(instance.trans)
+        local = search.transformed(instance.trans.inverted())
+        region += pya.Region(child.begin_shapes_rec_touching(index, local)).transformed(instance.trans)
     return region.merged() & pya.Region(search)
 
 
 class Checker:
-    """Keeps the core's own straps clear of leaf shapes that are not on their net."""
+    """Records every core strap that comes within a space of a leaf shape off its own pads."""
 
     def __init__(self, core):
         self.core, self.problems = core, []
 
     def clear(self, metal, box, net, allowed=()):
-        near = child_region(self.core, metal, box)
+        near = leaf_shapes(self.core, metal, box)
+        dbu = self.core.layout().dbu
         for own in allowed:
-            near -= pya.Region(own.enlarged(SPACE[metal], SPACE[metal]).to_itype(
-                self.core.layout().dbu))
+            near -= own.sized(round(SPACE[metal] / dbu) + 10)
         if not near.is_empty():
-            where = near.bbox().to_dtype(self.core.layout().dbu)
-            self.problems.append(f"{net} on {metal} at {box} meets a leaf shape at {where}")
+            where = near.bbox().to_dtype(dbu)
+            self.problems.append(f"{net} on {metal} over {box} comes near {where}")
         return box
 
 
-def landing(core, checker, leaf, port, top, side=None):
-    """Via stack from a port's pad up to the top metal, at the first spot inside the pad where
-    every metal between keeps its space from the leaf's other shapes."""
-    metal, pad = leaf.pad(port)
+def spans(low, high, size, step=0.1):
+    """Lower edges of a window of size sliding from low to high, or one centred window."""
+    if size >= high - low - 1e-6:
+        return [(low + high - size) / 2]
+    count = int((high - low - size) / step + 1e-6)
+    return [low + index * step for index in range(count + 1)] + [high - size]
+
+
+def landing(core, check, leaf, port, top, near=None, side=None):
+    """Via stack from a port's pad up to a metal, at the spot of the pad nearest to near where
+    every metal above the pad's keeps its space from the leaf's shapes."""
+    metal, pad, shape = leaf.pad(port)
     low, high = METALS.index(metal), METALS.index(top)
     if high <= low:
         return pad
     side = side or STACK_SIDE[top]
     width, height = min(side, pad.width()), min(side, pad.height())
-    if top in ("TopMetal1", "TopMetal2"):
-        width, height = side, side
-    step = 0.05
-    columns = max(1, int((pad.width() - width) / step) + 1)
-    rows = max(1, int((pad.height() - height) / step) + 1)
-    centre = pad.center()
-    spots = sorted(((column, row) for column in range(columns) for row in range(rows)),
-                   key=lambda spot: abs(pad.left + spot[0] * step + width / 2 - centre.x)
-                   + abs(pad.bottom + spot[1] * step + height / 2 - centre.y))
-    for column, row in spots:
-        x, y = pad.left + column * step, pad.bottom + row * step
-        box = pya.DBox(x, y, x + width, y + height)
-        if all(child_region(core, METALS[level], box).is_empty()
-               for level in range(low + 1, high + 1)):
+    if high >= METALS.index("TopMetal1"):
+        width = height = side
+    target = near or (pad.center().x, pad.center().y)
+    dbu = core.layout().dbu
+    spots = [pya.DBox(x, y, x + width, y + height)
+             for x in spans(pad.left, pad.right, width) for y in spans(pad.bottom, pad.top, height)]
+    spots.sort(key=lambda box: abs(box.center().x - target[0]) + abs(box.center().y - target[1]))
+    for box in spots:
+        spill = leaf_shapes(core, metal, box) - shape.sized(round(SPACE[metal] / dbu) + 10)
+        if spill.is_empty() and all(leaf_shapes(core, METALS[level], box).is_empty()
+                                    for level in range(low + 1, high + 1)):
             return via_stack(core, metal, top, box.left, box.bottom, box.right, box.top)
-    checker.problems.append(f"{leaf.name}.{port}: no clear spot on its pad for a stack to {top}")
-    return via_stack(core, metal, top, pad.center().x - width / 2, pad.center().y - height / 2,
-                     pad.center().x + width / 2, pad.center().y + height / 2)
+    check.problems.append(f"{leaf.name}.{port}: no clear spot on its pad for a stack to {top}")
+    box = spots[0]
+    return via_stack(core, metal, top, box.left, box.bottom, box.right, box.top)
+
+
+def wire(core, check, net, points, allowed=(), width=WIRE):
+    """Straight straps through the points: Metal4 where a step is vertical, Metal3 where it is
+    horizontal, with a via at every bend. The ends sit on stacks that reach both metals."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        metal = "Metal4" if abs(x1 - x2) < 1e-6 else "Metal3"
+        if abs(x1 - x2) > 1e-6 and abs(y1 - y2) > 1e-6:
+            raise SystemExit(f"jaslna_layout: {net} has a slanted step")
+        box = strap(core, metal, x1 - half, y1 - half, x2 + half, y2 + half)
+        check.clear(metal, box, net, allowed)
+    for x, y in points[1:-1]:
+        via(core, "Metal3", "Metal4", x, y)
+
+
+def pin(core, metal, box, name):
+    """A macro pin: its metal over the box at the core's edge, labelled at the centre."""
+    shape = strap(core, metal, box.left, box.bottom, box.right, box.top)
+    label(core, metal, shape.center().x, shape.center().y, name)
+    return shape
 
 
 # HARD MACRO
 def draw_core(cell):
     check = Checker(cell)
-    rail_width = 14.0
+    strap_width = 14.0                   # vcc_rf, vss and vcc on TopMetal2
+    edge = strap_width + 4.0             # the left vss strap and the gap beside it
 
-    # SIGNAL ROW, gain, load and follower along one collector strap
-    gain = Leaf(cell, "jaslna_gain", 4.0, 24.0)
-    col_y = gain.pad("col")[1].bottom + 0.95
+    # SIGNAL ROW, the gain stage, its load and the follower along one collector strap
+    gain = Leaf(cell, "jaslna_gain", edge, 24.0)
+    col_bus = gain.pad("col")[1]
+    col_y = col_bus.bottom + 1.1
     load = Leaf(cell, "jaslna_load", gain.box.right + 4.0, 0.0)
-    load = move(cell, load, 0.0, col_y - load.pad("col")[1].center().y)
+    load.move(0.0, col_y - load.pad("col")[1].center().y)
     buffer = Leaf(cell, "jaslna_buffer", load.box.right + 4.0, 0.0)
-    buffer = move(cell, buffer, 0.0, col_y - buffer.pad("col")[1].center().y)
+    buffer.move(0.0, col_y - buffer.pad("col")[1].center().y)
 
-    # RAIL AND DECOUPLING, then the bias and control leaves beyond the rail
-    rail_low = max(gain.box.top, buffer.box.top) + 4.0
-    decap = Leaf(cell, "jaslna_decap", 0.0, rail_low + rail_width + 4.0)
+    # RAIL, then the bias and control leaves beyond it and the decoupling between rail and header
+    rail = max(gain.box.top, buffer.box.top) + 3.0
+    channel = rail + strap_width + 6.0   # Metal3 tracks run under the rail and up to here
+    bias = Leaf(cell, "jaslna_bias", edge, channel)
+    dac = Leaf(cell, "jaslna_dac", edge, bias.box.top + 6.0)
+    sleep = Leaf(cell, "jaslna_sleep", edge, dac.box.top + 6.0)
+    risers = max(bias.box.right, sleep.box.right) + 3.0
+    decap = Leaf(cell, "jaslna_decap", risers + 6.0, channel)
     supply = Leaf(cell, "jaslna_supply", 0.0, decap.box.top + 4.0)
-    left_column = 4.0
-    bias = Leaf(cell, "jaslna_bias", left_column, rail_low + rail_width + 4.0)
-    dac = Leaf(cell, "jaslna_dac", left_column, bias.box.top + 6.0)
-    sleep = Leaf(cell, "jaslna_sleep", left_column, dac.box.top + 6.0)
-    right = max(buffer.box.right, decap.box.width() + max(bias.box.right, sleep.box.right) + 12.0) + 4.0
-    decap = move(cell, decap, right - 4.0 - decap.box.right, 0.0)
-    supply = move(cell, supply, decap.box.right - supply.box.right, 0.0)
+    supply.move(decap.box.right - supply.box.right, 0.0)
+    right = max(decap.box.right, buffer.box.right) + 6.0
+    top = max(supply.box.top, sleep.box.top) + 4.0
+    width, height = right + strap_width, top + strap_width
+
+    # COLLECTOR, TopMetal2 from the end of the bus over Cd to the load and on to the follower
+    ends = [landing(cell, check, gain, "col", "TopMetal2", near=(col_bus.right - 6.0, col_y)),
+            landing(cell, check, load, "col", "TopMetal2", near=(load.box.left + 2.0, col_y)),
+            landing(cell, check, buffer, "col", "TopMetal2", near=(buffer.box.left + 2.0, col_y))]
+    strap(cell, "TopMetal2", ends[0].left, ends[0].bottom, ends[-1].right, ends[0].top)
+
+    # RF PINS
+    _, plate, _ = gain.pad("in")
+    pin(cell, "TopMetal1", pya.DBox(0.0, plate.center().y - 3.0, plate.left + 3.0,
+                                    plate.center().y + 3.0), "gin")
+    _, out, _ = buffer.pad("out")
+    pin(cell, "Metal5", pya.DBox(out.left, out.bottom, width, out.top), "rfout")
+    tap = landing(cell, check, load, "tap", "TopMetal1", side=5.0)
+    _, tap_pad, _ = load.pad("tap")
+    pin(cell, "TopMetal1", pya.DBox(tap_pad.left, 0.0, tap_pad.right, tap.top), "tap")
+
+    # VCC_RF, a rail under the decoupling, joined to the header and to every leaf on it
+    strap(cell, "TopMetal2", edge - 4.0 + 2.0, rail, decap.box.right, rail + strap_width)
+    _, row, _ = decap.pad("vcc_rf")
+    for x in (decap.box.left + 20.0, decap.box.center().x, decap.box.right - 40.0):
+        strap(cell, "TopMetal2", x, rail, x + 20.0, row.bottom + 30.0)
+    _, header, _ = supply.pad("vcc_rf")
+    for x in (supply.box.left + 10.0, supply.box.left + 50.0):
+        strap(cell, "TopMetal2", x, row.top - 30.0, x + 20.0, header.bottom + 10.0)
+    _, follower, _ = buffer.pad("vcc_rf")
+    strap(cell, "TopMetal2", follower.left, follower.bottom, follower.right, rail + 1.0)
+    lp_left = tap_pad.right + 2.0
+    pin(cell, "TopMetal1", pya.DBox(lp_left, 0.0, lp_left + 10.0, rail + strap_width), "vcc_rf")
+    via_stack(cell, "TopMetal1", "TopMetal2", lp_left, rail, lp_left + 10.0, rail + strap_width)
+    well = landing(cell, check, gain, "vcc_rf", "Metal4")
+    wire(cell, check, "vcc_rf", [(well.center().x, well.center().y),
+                                 (well.center().x, rail + 3.0)])
+    via_stack(cell, "Metal4", "TopMetal2", well.center().x - 1.1, rail + 2.0,
+              well.center().x + 1.1, rail + 4.2)
+
+    # VSS, TopMetal2 along the left, bottom and right edges, onto every leaf's ring
+    pin(cell, "TopMetal2", pya.DBox(0.0, 0.0, strap_width, height), "vss")
+    strap(cell, "TopMetal2", 0.0, 0.0, width, strap_width)
+    strap(cell, "TopMetal2", right, 0.0, width, height)
+    _, emitters, _ = gain.pad("vss")
+    return_top = emitters.bottom + 3.4
+    landing_box = via_stack(cell, "Metal2", "TopMetal2", emitters.left + 6.0, emitters.bottom + 0.2,
+                            emitters.right - 6.0, return_top)
+    middle = landing_box.center().x
+    for x in (landing_box.left, middle + 2.0):
+        strap(cell, "TopMetal2", x, strap_width, min(x + 28.0, landing_box.right) - (2.0 if x < middle else 0.0),
+              return_top)
+    _, follower_vss, _ = buffer.pad("vss")
+    for x in (follower_vss.left + 10.0, follower_vss.right - 40.0):
+        strap(cell, "TopMetal2", x, strap_width - 1.0, x + 28.0, follower_vss.bottom + 5.0)
+    for leaf in (gain, load):
+        ring = leaf.box
+        for x in (ring.left + 8.0, ring.right - 8.0):
+            check.clear("Metal2", pya.DBox(x - 1.1, ring.bottom, x + 1.1, ring.bottom + 2.2), "vss")
+    for leaf, spots in ((bias, 4), (dac, 3), (sleep, 3)):
+        ring = leaf.box
+        for index in range(spots):
+            y = ring.bottom + 4.0 + index * (ring.height() - 10.0) / max(1, spots - 1)
+            box = pya.DBox(ring.left - 0.6, y, ring.left + 1.6, y + 2.2)
+            for metal in METALS[1:5]:
+                check.clear(metal, box, f"vss at {leaf.name}")
+            via_stack(cell, "Metal1", "TopMetal2", box.left, box.bottom, box.right, box.top)
+            strap(cell, "TopMetal2", strap_width - 1.0, box.bottom, box.right, box.top)
+
+    # VCC, TopMetal2 along the top edge, onto the header's strap, the bias and the sleep leaf
+    pin(cell, "TopMetal2", pya.DBox(edge, top, right - 6.0, height), "vcc")
+    _, source, _ = supply.pad("vcc")
+    strap(cell, "TopMetal2", source.left, source.bottom, source.right, top + 1.0)
+
     for leaf in (gain, load, buffer, decap, supply, bias, dac, sleep):
         print(f"jaslna_layout: {leaf.name} at {leaf.box}")
+    print(f"jaslna_layout: jaslna_core is {width:.1f} x {height:.1f} um")
     for problem in check.problems:
         print(f"jaslna_layout: core: {problem}")
-
-
-def move(core, leaf, dx, dy):
-    """The same leaf shifted; its cell is drawn once."""
-    leaf.instance.transform(pya.DTrans(pya.DVector(snap(dx), snap(dy))))
-    leaf.offset += pya.DVector(snap(dx), snap(dy))
-    shift = pya.DVector(snap(dx), snap(dy))
-    leaf.box = leaf.box.moved(shift)
-    leaf.pads = {name: (metal, pad.moved(shift)) for name, (metal, pad) in leaf.pads.items()}
-    return leaf
 
 
 # MAIN

@@ -43,7 +43,7 @@ xmq12p clamp_q1 q1b vcc vcc sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u
 * REFERENCE INPUT
 * A PMOS switch with its own well on the pin: gate at vss, so it is on however low the pin sits.
 * An nMOS pass device, with its source at the diode's 0.85 V and body effect, starves at ss and 1.71 V.
-xmsw nref clamp_base iref iref sg13_hv_pmos w=20u l=0.45u ad=6.8p as=6.8p pd=40.7u ps=40.7u
+xmsw nref clamp_base iref iref sg13_hv_pmos w=20u l=0.45u ad=3.8p as=5.3p pd=21.5u ps=32.1u ; junctions of the four drawn 5 um fingers
 xmnc nref clamp_base vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * TRIM BUFFERS

@@ -32,19 +32,18 @@ def pins_of(layout, top):
         drawn = layout.find_layer(number, 0)
         if labels is None:
             continue
-        shapes = db.Region(top.shapes(drawn)) if drawn is not None else db.Region()
         for text in top.shapes(labels).each():
             if not text.is_text():
                 continue
             point = text.text.trans.disp
-            touched = [polygon for polygon in shapes.merged().each()
-                       if polygon.inside(point) or polygon.bbox().contains(point)]
+            # The pin is the smallest drawn box under the label, not the whole wire it starts.
+            shapes = top.shapes(drawn).each() if drawn is not None else []
+            touched = [shape.bbox() for shape in shapes if shape.bbox().contains(point)]
             if not touched:
                 raise SystemExit(f"write_lef: label {text.text.string} on {metal} "
                                  f"lies over no {metal} shape of the top cell")
-            for polygon in touched:
-                box = polygon.bbox().to_dtype(layout.dbu)
-                pins.setdefault(text.text.string, []).append((metal, box))
+            box = min(touched, key=lambda item: item.area()).to_dtype(layout.dbu)
+            pins.setdefault(text.text.string, []).append((metal, box))
     return pins
 
 

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function rf trim wake iip3 overdrive model switch rules
+BENCHES := function rf trim wake iip3 overdrive model switch emitter rules
 CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
 APPLICATION_CROSSINGS := slow_cold_pad_low slow_cold_pad_high slow_hot_pad_high slow_cold_lin_ends ff_cold_low_lin_ends
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench))) \
@@ -10,7 +10,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,cros
 LEAF ?=
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: typical typical-benches test unit model signoff pending layout plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical typical-benches test unit model signoff pending layout lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner, in both gain settings where it has low-band rows
 # The benches are independent, so they run side by side, JOBS at a time unless make is given its own -j.
@@ -22,14 +22,27 @@ typical-benches: $(addprefix typical-,$(BENCHES))
 $(addprefix typical-,$(BENCHES)): typical-%: layout
 	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical --out build/typical/$*
 
-# LAYOUT, every drawn leaf into build/gds (LEAF=jaslna_gain draws one)
+# LAYOUT, every drawn leaf and the core into build/gds (LEAF=jaslna_gain draws one)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/jaslna_layout.py -rd out=build/gds -rd leaf=$(LEAF)
 
-# PLOTS of the drawn leaves for doc/
+# LEF abstract of the core, written from its GDS
+lef: layout
+	$(PYTHON) layout/write_lef.py build/gds/jaslna_core.gds build/lef/jaslna_core.lef
+
+# ROUTE LOADS for the model bench's block runs, from the core's extraction (committed)
+route-loads: layout
+	$(SIGNOFF) extract signoff/jaslna.toml
+	$(PYTHON) layout/route_loads.py --run "signoff extract signoff/jaslna.toml at commit $$(git rev-parse --short HEAD)"
+
+# EMITTER RETURN, the shift that 50 pH in Q1's emitter return gives on the schematic at typical
+emitter-return:
+	$(SIGNOFF) sim signoff/jaslna.toml emitter --corner typical --schematic --out build/emitter
+
+# PLOTS of the drawn leaves and the core for doc/
 plots: layout
-	for leaf in gain dac bias decap; do \
-	    $(PYTHON) layout/plot_layout.py build/gds/jaslna_$$leaf.gds doc/layout_$$leaf.png || exit 1; \
+	for cell in gain dac bias decap load buffer sleep supply core; do \
+	    $(PYTHON) layout/plot_layout.py build/gds/jaslna_$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
 # DATASHEET PLOTS and the model's parameter files, from the last whole run of signoff/jaslna.toml
@@ -63,7 +76,7 @@ unit:
 model:
 	$(MAKE) -f model/Makefile
 
-signoff: layout
+signoff: layout lef
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

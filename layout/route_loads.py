@@ -82,8 +82,8 @@ def main():
         route = core_total[net] - leaf_share[net]
         if route < 0:
             raise SystemExit(f"route_loads: {net} reads {route * 1e15:.2f} fF, less than its leaves")
-        lines.append(f"cw_{net} {net} vss {route * 1e15:.2f}f"
-                     f"          ; core {core_total[net] * 1e15:.2f} fF, leaves {leaf_share[net] * 1e15:.2f} fF")
+        element = f"cw_{net} {net} vss {route * 1e15:.2f}f"
+        lines.append(f"{element:<30}; core {core_total[net] * 1e15:.2f} fF, leaves {leaf_share[net] * 1e15:.2f} fF")
     with open(options.out, "w") as out:
         out.write("\n".join(lines) + "\n")
     print(f"route_loads: wrote {options.out}")

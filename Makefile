@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 BENCHES := function rf trim wake iip3 overdrive model switch emitter rules
 CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
 APPLICATION_CROSSINGS := slow_cold_pad_low slow_cold_pad_high slow_hot_pad_high slow_cold_lin_ends ff_cold_low_lin_ends
@@ -10,7 +11,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,cros
 LEAF ?=
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: typical typical-benches test unit model signoff pending layout lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical typical-benches test unit model signoff $(CONFIG_RUNS) pending layout lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner, in both gain settings where it has low-band rows
 # The benches are independent, so they run side by side, JOBS at a time unless make is given its own -j.
@@ -76,11 +77,20 @@ unit:
 model:
 	$(MAKE) -f model/Makefile
 
+# SIGNOFF, every configuration side by side, JOBS at a time; each log is printed whole once all
+# have ended, and any configuration that does not pass fails the target
 signoff: layout lef
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/ci && rm -f build/ci/*.log
+	@status=0; \
+	$(MAKE) -k $(if $(filter -j% --jobserver%,$(MAKEFLAGS)),,-j$(JOBS)) $(CONFIG_RUNS) > /dev/null 2>&1 || status=1; \
+	for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat build/ci/$$(basename $$config .toml).log || status=1; \
+	done; \
+	exit $$status
+
+$(CONFIG_RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml > build/ci/$*.log 2>&1
 
 pending:
 	@echo "== signoff/pending"

@@ -8,7 +8,7 @@ proc ::jaslna::bench::emitter_return {cells} {
     set flat [regexp -nocase -line {^x\S+ xgain_q1c xgain_base vss vss npn13g2} $cells]
     set target [expr {$flat ? "jaslna_core" : "jaslna_gain"}]
     set prefix [expr {$flat ? "xgain_" : ""}]
-    set pattern "^(x\\S+ ${prefix}q1c ${prefix}base) vss (vss npn13g2)"
+    set pattern "^(x\\S+ ${prefix}q1c ${prefix}base) vss (vss npn13g2.*)\$"
     set edited {}
     set inside 0
     set blocks 0

@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The input budget took 150 to 200 fF at Q1's base. With the real 207 fF at slow_hot and the Rin of finding 2, S11 is -7.7 dB at 10.6 GHz.
      - high
      - Rin near 50 ohm from finding 2 and Q1 kept at 18 emitters. Lin is a fixed part. Simulation put its best value at 0.4 nH with Lp at 0.25 nH, because the shunt-peaking load raises Rin at the top of the band. Lin is 0.78 nH since the pad and ESD pair joined the input (finding 26).
-     - rf (s11_band) at every corner; the extracted core is pending (drawn_core)
+     - rf (s11_band) at every corner on the core extracted flat
    * - 4
      - All clamps and the header switched together. A weak discharge left vcc_rf charged for microseconds, Q2 could see 1.77 V at fast_hot, and Q3's base stayed near 1.8 V in sleep.
      - high
@@ -127,6 +127,16 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - medium
      - The switch sits at the collector end of Rfb, so nothing of it is on the Rf and Cf node. It is 60 um wide, because its on-resistance is part of its branch and a sixth of it moves Rf by only a few percent. Its well was first tied to the collector and is on vcc_rf since finding 27.
      - rf (s11_band, s21_band and the low-band rows) on the extracted gain stage at every corner
+   * - 24
+     - The rules bench read only the leaf GDS files that it named, so wide TopMetal straps drawn too close in the core would have left rule_wide_metal at 0.
+     - low
+     - The rules bench reads the core's GDS and every drawn leaf's.
+     - rules (rule_latchup, rule_wide_metal) on jaslna_core and the eight leaves; tests/test_rules.py fails when a drawn cell of signoff/jaslna.toml is missing from the bench
+   * - 25
+     - The model bench built its block runs from the wire-load lines of spice/jaslna.spice and stopped when one was missing, so dropping them from the top level would have failed model_s21, and the block runs would have lacked the route capacitance that the flat core has.
+     - low
+     - The route capacitance between leaves is in bench/route_loads.spice, written by layout/route_loads.py from the core's flat extraction less each leaf's own, and the file names the extraction that made it.
+     - model (model_s21) on the core extracted flat; tests/test_route_loads.py (a known core and leaves, a missing leaf, a garbled value, a missing net, a core below its leaves)
    * - 26
      - The match had no room for the chip's pad and ESD. With the kit's diodevdd_2kv and diodevss_2kv and 30 fF at rfin and nothing retuned, the extracted core gave full-band S11 of -8.52 dB at 10.6 GHz and low-band S11 of -9.27 dB at 3.1 GHz (both slow_cold), and low-band S21 of 15.94 dB at fast_hot.
      - high

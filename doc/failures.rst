@@ -109,3 +109,41 @@ Operating point at slow_hot in the low band
 - Failed: after the well moved to vcc_rf, the trim sweep stopped at slow_hot in the low band. At code 2 ngspice's operating point failed through gmin and source stepping, and its transient operating point ended with 'timestep too small'.
 - Cause: from ngspice's starting point Newton's iteration did not converge, and neither did the gmin and source stepping that followed it. With noopiter (gmin stepping first) or with more Newton iterations the same deck reaches the operating point that it has with the well on col (collector at 1.4493 V in both), so the circuit has a solution there and the failure is the solver's.
 - Fix: noopiter in the simulation options of signoff/jaslna.toml, so every operating point starts with gmin stepping. The trim sweep's operating points had ended in gmin stepping at every code anyway. A low-band trim sweep at typical ran in 20 s with noopiter against 57 s with itl1=1000 (a reset at each code, loaded machine), and in 10 s against 17 s with ngspice's default options once the pins' sources were altered in place, with the same S21 and S11 to the printed digit. itl1=1000 was tried first and dropped for that cost.
+
+Routes of the first drawn core left open
+----------------------------------------
+
+- Failed: the first extraction of jaslna_core had 84 nets against the schematic's 65. Every bias and control line between leaves was open, and a connectivity probe of the flattened GDS showed each line's Metal4 steps short of their bends.
+- Cause: a strap of a route was drawn from its first point less half a width to its second point plus half a width. For a step that ran down or left the box came out short by a width at both ends, and the via at the bend sat beside it. A landing stack also took the first clear spot inside its pad's bounding box, which for an L-shaped pad (the follower's vb3) lies off the metal.
+- Fix: each step's box is taken from its lower and upper ends, and a landing must cover at least half of its pad's metal. The probe then found every net of the core's schematic whole and no two joined, and the extraction matched.
+
+Core-level vias on the leaves' ring stacks
+------------------------------------------
+
+- Failed: DRC of the core gave about 100 each of V1.a, V1.b to V4.b and the Metal2 to Metal5 end-cap rules where the vss straps met the decoupling's and the bias leaf's rings, plus M1.b notches at the DAC's trim inputs and the gain stage's rf_gate, and a TM1.b space at the bias leaf's left plate.
+- Cause: the core's Metal1 to TopMetal2 stacks put a second via array over the leaves' own Metal1 to Metal5 ring stacks, off their grid. The trim inputs and rf_gate are gate bars over comb-shaped contact pads, and a stack box inside the comb left 0.03 to 0.04 um notches. The stack on the bias leaf's ring came 1.4 um from the cap's TopMetal1 plate.
+- Fix: on a ring that already reaches Metal5 the core adds only TopVia1 and TopVia2. A landing on a small pad first tries the pad whole and then the bar along its top, and the bias leaf's stacks sit 0.6 um further out. DRC of the core is then clean.
+
+Header fingers in every transient
+---------------------------------
+
+- Failed: the wake bench at typical took 6.5 minutes on the core extracted flat, against 2.3 minutes with four leaves extracted, which puts CI well past its 30 minutes.
+- Cause: the header was drawn as 300 fingers of 20 um, and Magic extracts each finger as its own hv PMOS, so every time step evaluated 300 PSP devices for one switch. A wake deck (five cases to 800 ns) took 191 s with the 300 fingers and 82 s with them merged into one device by hand.
+- Fix: the header is drawn as 60 fingers of 100 um, with the same W and L.
+
+Emitter-return bench lost the transistors' size
+-----------------------------------------------
+
+- Failed: the first run of the emitter-return bench gave 8.8 dB least S21 at typical where the rf bench gave 12.6 dB.
+- Cause: the bench rewrote Q1's instance lines to move their emitters and kept only the nodes and the model name, so every Q1 fell back to Nx 1.
+- Fix: the rewrite keeps the rest of each line. The bench's S21 without the added inductance then equals the rf bench's 12.645 dB.
+
+Leaves drawn for the core
+-------------------------
+
+- Load, off-grid resistor: RLa at l=1.729 um put the PCell's far contact at l + 0.13 um, off the 5 nm grid, and DRC refused every rppd layer. RLa is drawn at 1.73 um (0.03 ohm more).
+- Load, switch node: a Metal2 bar over the full height of the RL switch's fingers put about 5 fF more on lsw. It covers only the top 3 um of the fingers, and the netlist's pd and ps are those of the drawing (the earlier pd left out most of the perimeter).
+- Follower, implant space: R4 sat 0.30 um from Q4's pSD against the 0.31 um of pSD.b. A 0.5 um gap fixed it.
+- Supply, short: the first extraction joined vcc to vcc_rf, because the Via2 boxes where bands cross spines took a band's top edge from a stale loop variable and spread over the neighbouring band of the other net. The crossings use each band's drawn box.
+- Supply, well and slit rules: the shared well and thick-oxide cover were sized from the well ties' Metal1 and gave 0.24 um of enclosure where 0.62 um is needed (NW.e1, TGO.a), and one 58 um TopMetal2 plate over the header broke the 30 um slit limit (Slt.c). The cover encloses the ties' Activ, and the plate is two arms joined at both ends.
+- Sleep bench: `{vdd}` inside `.control` is not replaced by ngspice, so every measure against half the supply failed. The level is taken as half of v(vcc) at time zero. Its leakage, averaged 400 to 500 ns after pd rose, read 5.9 nA at slow_cold while the delay capacitor was still charging at -40 C, and is taken 1.0 to 1.1 us after pd, where sleep is defined (5 pA).

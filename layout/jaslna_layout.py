@@ -1695,7 +1695,7 @@ def draw_core(cell):
     for x in (supply.box.left + 10.0, supply.box.left + 50.0):
         strap(cell, "TopMetal2", x, row.top - 30.0, x + 20.0, header.bottom + 10.0)
     _, follower, _ = buffer.pad("vcc_rf")
-    strap(cell, "TopMetal2", follower.left, follower.bottom, follower.right, rail + 1.0)
+    strap(cell, "TopMetal2", follower.left, follower.bottom, follower.right, row.bottom + 30.0)
     lp_left = tap_pad.right + 2.0
     pin(cell, "TopMetal1", pya.DBox(lp_left, 0.0, lp_left + 10.0, rail + strap_width), "vcc_rf")
     via_stack(cell, "TopMetal1", "TopMetal2", lp_left, rail, lp_left + 10.0, rail + strap_width)
@@ -1874,6 +1874,13 @@ def draw_core(cell):
         wire(cell, check, net, [start, (start[0], height)], pads((sleep, net)))
         pin(cell, "Metal4", pya.DBox(start[0] - WIRE / 2, height - 2.0, start[0] + WIRE / 2, height), net)
 
+    # RETURNS, for the datasheet: TopMetal2 from each leaf to the strap it returns to
+    returns = [("Q1's emitters to the vss strap", return_top - strap_width, stack.width() - 2.0),
+               ("the follower's vss to the vss strap", follower_vss.bottom - strap_width, 56.0),
+               ("the follower's vcc_rf to the decoupling", row.bottom - follower.top,
+                follower.width())]
+    for name, length, wide in returns:
+        print(f"jaslna_layout: return of {name}: {length:.1f} um of TopMetal2, {wide:.0f} um wide")
     for leaf in (gain, load, buffer, decap, supply, bias, dac, sleep):
         print(f"jaslna_layout: {leaf.name} at {leaf.box}")
     print(f"jaslna_layout: jaslna_core is {width:.1f} x {height:.1f} um")

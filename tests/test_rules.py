@@ -378,3 +378,17 @@ def test_top_cell_choice(tmp_path):
     unnamed = tmp_path / "jaslna_bias.gds"
     path.rename(unnamed)
     assert_fails(run_script(unnamed))
+
+
+# THE RULES BENCH
+def test_rules_bench_reads_the_core_and_every_drawn_cell():
+    import shlex
+    import tomllib
+
+    root = Path(__file__).resolve().parents[1]
+    config = tomllib.loads((root / "signoff" / "jaslna.toml").read_text())
+    drawn = {cell["layout"] for cell in config["cell"] if cell.get("layout")}
+    bench = next(bench for bench in config["bench"] if bench["name"] == "rules")
+    read = set(shlex.split(bench["command"])[2:])
+    assert "build/gds/jaslna_core.gds" in drawn
+    assert drawn <= read, f"the rules bench skips {sorted(drawn - read)}"

@@ -968,37 +968,58 @@ def draw_bias(cell):
 
 # SUPPLY HEADER
 HEADER_ROWS = 2
-BAND, BAND_GAP = 2.9, 0.4     # Metal2 source and drain bands across a header row
-BAND_INSET = 0.3              # keeps the band pads clear of the gate pads at the row's edge
-SPINE, SPINE_GAP = 1.6, 0.48  # Metal3 spines over the header
+BAND, BAND_GAP = 2.9, 0.4     # Metal2 source and drain bands across the header
+BAND_INSET = 0.3
+GATE_LINE = 1.3               # Metal2 gate lines at both ends of the fingers
 LANDING = 6.0                 # via stacks from the collectors to TopMetal2
 LANDING_PITCH = 10.0
 
 
-def header_bands(activ):
-    """Band boxes of one header row, bottom to top, drains first."""
-    low = activ.bottom + BAND_INSET
-    return [("vcc_rf" if index % 2 == 0 else "vcc",
-             low + index * (BAND + BAND_GAP), low + index * (BAND + BAND_GAP) + BAND)
-            for index in range(round((activ.height() - 2 * BAND_INSET + BAND_GAP)
-                                     / (BAND + BAND_GAP)))]
+def header_bands(left, right):
+    """Band columns over the header, left to right, drains first."""
+    pitch = BAND + BAND_GAP
+    count = round((right - left - 2 * BAND_INSET + BAND_GAP) / pitch)
+    low = left + BAND_INSET
+    return [("vcc_rf" if index % 2 == 0 else "vcc", low + index * pitch, low + index * pitch + BAND)
+            for index in range(count)]
 
 
 def band_pads(cell, stripes, low, high):
-    """Metal1 pads with Via1 columns over the given stripes, inside one band."""
+    """Metal1 pads with a line of Via1 over each stripe, from low to high along it."""
     for stripe in stripes:
-        middle = stripe.center().x
-        via_array(cell, strap(cell, "Metal1", middle - VIA_PAD / 2, low,
-                              middle + VIA_PAD / 2, high), 0)
+        if stripe.width() > stripe.height():
+            middle = stripe.center().y
+            pad = strap(cell, "Metal1", low, middle - VIA_PAD / 2, high, middle + VIA_PAD / 2)
+        else:
+            middle = stripe.center().x
+            pad = strap(cell, "Metal1", middle - VIA_PAD / 2, low, middle + VIA_PAD / 2, high)
+        via_array(cell, pad, 0)
+
+
+def end_contacts(cell, mos):
+    """Poly contacts and Metal1 pads at both ends of every finger of a turned pmosHV.
+
+    The spacings are those of gate_contact, turned with the device. Returns the left and the
+    right pads, bottom to top.
+    """
+    activ = shapes_of(cell, mos, 1)[0]
+    pads = ([], [])
+    for gate in shapes_of(cell, mos, 5):
+        middle = gate.center().y
+        for side, edge in enumerate((activ.left - 0.32, activ.right + 0.16)):
+            cell.shapes(cell.layout().layer(5, 0)).insert(
+                pya.DBox(edge - 0.08, gate.bottom, edge + 0.24, gate.top))
+            cell.shapes(cell.layout().layer(6, 0)).insert(
+                pya.DBox(edge, middle - 0.08, edge + 0.16, middle + 0.08))
+            low, high = (edge - 0.53, edge + 0.21) if side == 0 else (edge - 0.05, edge + 0.69)
+            pads[side].append(strap(cell, "Metal1", low, middle - 0.13, high, middle + 0.13))
+    return pads
 
 
 def tap_strip(cell, x1, x2, y):
-    """ntap1 strip along a header row, its Metal1 doubled on Metal2 with a full Via1 row."""
+    """ntap1 strip along the header; returns its Metal1."""
     tie = place(cell, "ntap1", x1, y, w=f"{x2 - x1:g}u", l="1u")
-    metal = shapes_of(cell, tie, 8)[0]
-    band = strap(cell, "Metal2", metal.left, metal.bottom, metal.right, metal.top)
-    via_array(cell, band, 0)
-    return band
+    return shapes_of(cell, tie, 8)[0]
 
 
 def draw_supply(cell):
@@ -1007,105 +1028,108 @@ def draw_supply(cell):
     fingers = int(header["ng"]) // HEADER_ROWS
     finger_w = microns(header["w"]) / int(header["ng"])
     nmos_x, gate_left = 4.0, (11.0, 12.5)
-    column_x = 13.5
-    row_y = [13.0, 36.8]
+    column_x, keep_y, pull_up_y, tap_y = 13.5, 30.0, 36.8, 9.8
     rf_collector, vcc_collector = (2.0, 9.0), (65.5, 74.5)
-    rf_top, vcc_bottom, height = 58.0, 63.5, 80.0
+    rf_top, vcc_bottom, height = 18.0, 63.5, 80.0
     loop_low, loop_high = 2.5, 4.5
 
     # KEEPER AND PULL-UP, left of the header in its well
     # The ntap1 column at their left keeps every P+ of both within 20 um of a tie (LU.a).
-    column = place(cell, "ntap1", column_x, row_y[0], w="1u",
-                   l=f"{row_y[1] + 20.0 - row_y[0]:g}u")
-    column_metal = shapes_of(cell, column, 8)[0]
-    keep = place(cell, "pmosHV", column_x + 1.0 + TIE_GAP, 30.0, w=size["xmkeep"]["w"],
-                 l=size["xmkeep"]["l"], ng="1")
-    keep_activ = shapes_of(cell, keep, 1)[0]
-    pull_up = place(cell, "pmosHV", 21.0, row_y[1], w=size["xmoff"]["w"], l=size["xmoff"]["l"],
+    pull_up = place(cell, "pmosHV", 21.0, pull_up_y, w=size["xmoff"]["w"], l=size["xmoff"]["l"],
                     ng=size["xmoff"]["ng"])
     pull_up_activ = shapes_of(cell, pull_up, 1)[0]
+    column = place(cell, "ntap1", column_x, 13.0, w="1u", l=f"{pull_up_activ.top - 13.0:g}u")
+    column_metal = shapes_of(cell, column, 8)[0]
+    keep = place(cell, "pmosHV", column_x + 1.0 + TIE_GAP, keep_y, w=size["xmkeep"]["w"],
+                 l=size["xmkeep"]["l"], ng="1")
+    keep_activ = shapes_of(cell, keep, 1)[0]
 
-    # HEADER ROWS, gates facing the channel between them
-    left = max(keep_activ.right, pull_up_activ.right) + 1.2
-    rows = [place(cell, "pmosHV", left, y, w=f"{finger_w * fingers:g}u", l=header["l"],
-                  ng=f"{fingers}") for y in row_y]
+    # HEADER, two pmosHV turned so that the fingers run along the leaf
+    left = max(keep_activ.right, pull_up_activ.right) + 3.2
+    rows = []
+    y = tap_y + 1.0 + TIE_GAP
+    for _ in range(HEADER_ROWS):
+        row = place(cell, "pmosHV", 0.0, 0.0, rotation=1, w=f"{finger_w * fingers:g}u",
+                    l=header["l"], ng=f"{fingers}")
+        box = shapes_of(cell, row, 1)[0]
+        row.transform(pya.DTrans(pya.DVector(snap(left - box.left), snap(y - box.bottom))))
+        rows.append(row)
+        y += box.height() + 1.0 + 2 * TIE_GAP
     activ = [shapes_of(cell, row, 1)[0] for row in rows]
     right = activ[0].right
-    gate_right = (right + 1.0, right + 2.5)
-    width = math.ceil(gate_right[1] + 3.6)
-    bars = [gate_bar(cell, rows[0]), gate_bar(cell, rows[1], above=False)]
+    width = math.ceil(right + 6.1)
 
-    # Band pads, sources on the even stripes
-    bands = []
-    for row, box in zip(rows, activ):
-        stripes = shapes_of(cell, row, 8)
-        for net, low, high in header_bands(box):
-            band_pads(cell, stripes[0 if net == "vcc" else 1::2], low, high)
-            bands.append((net, low, high))
+    # WELL TIES, below, between and above the rows
+    ties = [tap_strip(cell, left - 0.5, right + 0.5, y)
+            for y in (tap_y, activ[0].top + TIE_GAP, activ[1].top + TIE_GAP)]
+    well = pya.DBox(column_x - 0.62, tap_y - 0.62, right + 1.12, activ[1].top + TIE_GAP + 1.62)
+    cover(cell, NWELL, well)
+    cover(cell, THICK_OXIDE, well)
 
-    # Pull-up sources on the row's vcc bands, drains down to the gate line
-    pull_up_stripes = shapes_of(cell, pull_up, 8)
-    for net, low, high in header_bands(activ[1]):
+    # BANDS AND COMBS
+    # Each band runs over both rows with a Via1 line on every stripe of its net. A Metal3 tooth
+    # doubles it over its whole length and joins the collector of its net.
+    stripes = [shapes_of(cell, row, 8) for row in rows]
+    for net, low, high in header_bands(left, right):
         if net == "vcc":
-            band_pads(cell, pull_up_stripes[::2], low, high)
-            via_array(cell, pya.DBox(column_metal.left, low, column_metal.right, high), 0)
-    for drain in pull_up_stripes[1::2]:
-        strap(cell, "Metal1", drain.left, bars[1].bottom, drain.right, drain.bottom)
-    strap(cell, "Metal1", pull_up_stripes[1].left, bars[1].bottom, bars[1].left, bars[1].top)
+            band = strap(cell, "Metal2", low, ties[0].bottom, high, ties[-1].top)
+            tooth = strap(cell, "Metal3", low, band.bottom, high, vcc_collector[0])
+            for tie in ties:
+                via_array(cell, pya.DBox(low, tie.bottom, high, tie.top), 0)
+        else:
+            band = strap(cell, "Metal2", low, activ[0].bottom, high, activ[1].top)
+            tooth = strap(cell, "Metal3", low, rf_collector[1], high, band.top)
+        for row_stripes in stripes:
+            band_pads(cell, row_stripes[0 if net == "vcc" else 1::2], low, high)
+        via_array(cell, band & tooth, 1)
 
-    # Keeper: source to the well column, drain up to the gate line, gate down to the ring
+    # GATE LINES at both ends of every finger, joined under the vcc_rf collector
+    # The drivers sit at the left. The return strap takes their drive to the right ends, so
+    # no finger is driven through its full 100 um of poly.
+    lines = []
+    for side, edge in ((0, left - 0.56), (1, right + 0.56)):
+        bars = []
+        for row in rows:
+            pads = end_contacts(cell, row)[side]
+            x = pads[0].left if side == 0 else pads[0].right - VIA_PAD
+            bars.append(strap(cell, "Metal1", x, pads[0].bottom, x + VIA_PAD, pads[-1].top))
+            via_array(cell, bars[-1], 0)
+        outer = edge - GATE_LINE if side == 0 else edge + GATE_LINE
+        lines.append(strap(cell, "Metal2", edge, loop_low, outer, bars[-1].top))
+    strap(cell, "Metal2", gate_left[0], loop_low, lines[1].right, loop_high)
+    strap(cell, "Metal2", gate_left[0], loop_low, gate_left[1], 48.0)
+
+    # Pull-up sources onto the column, which rises on Metal2 to the vcc collector
+    riser = strap(cell, "Metal2", column_x - 0.1, column_metal.bottom, column_x + 1.1,
+                  vcc_collector[0] + 2.0)
+    via_array(cell, column_metal, 0)
+    via_array(cell, pya.DBox(riser.left, vcc_collector[0], riser.right, riser.top), 1)
+    pull_up_stripes = shapes_of(cell, pull_up, 8)
+    low, high = pull_up_activ.bottom + 0.5, pull_up_activ.top - 0.5
+    band_pads(cell, pull_up_stripes[::2], low, high)
+    strap(cell, "Metal2", riser.left, low, pull_up_stripes[-2].center().x + VIA_PAD / 2, high)
+
+    # Keeper: source to the column, gate down to the ring
     keep_source, keep_drain = shapes_of(cell, keep, 8)
     strap(cell, "Metal1", column_metal.right - 0.1, keep_source.bottom, keep_source.right,
           keep_source.top)
-    strap(cell, "Metal1", keep_drain.left, keep_drain.top, keep_drain.right, bars[0].top)
-    strap(cell, "Metal1", keep_drain.left, bars[0].bottom, bars[0].left, bars[0].top)
     keep_gate = gate_contact(cell, keep, above=False)[0]
     middle = keep_gate.center().x
     strap(cell, "Metal1", middle - 0.15, 0.8, middle + 0.15, keep_gate.top)
 
-    # WELL TIES, below, between and above the rows
-    taps = [tap_strip(cell, left - 0.5, right + 0.5, y)
-            for y in (row_y[0] - 2.0, activ[0].top + 1.4, activ[1].top + 1.0)]
-    drawn = {}
-    for net, low, high in bands:
-        start = column_metal.left - 0.1 if net == "vcc" and low > activ[1].bottom else left
-        drawn[net, low] = strap(cell, "Metal2", start, low, right, high)
-    well = pya.DBox(column_x - 0.62, row_y[0] - 2.62, right + 1.12, activ[1].top + 2.62)
-    cover(cell, NWELL, well)
-    cover(cell, THICK_OXIDE, well)
-
-    # GATE LOOP, the channel straps joined at both ends and returned under the drain collector
-    # The drivers sit at the left end. The return strap takes their drive to the right end,
-    # so the last finger switches with the first.
-    for bar in bars:
-        via_array(cell, pya.DBox(min(bar.left, left - 1.0), bar.bottom, bar.right, bar.top), 0)
-        middle = bar.center().y
-        strap(cell, "Metal2", gate_left[0], middle - 0.3, gate_right[1], middle + 0.3)
-    strap(cell, "Metal2", gate_left[0], loop_low, gate_right[1], loop_high)
-    strap(cell, "Metal2", gate_right[0], loop_low, gate_right[1], bars[1].center().y + 0.3)
-    strap(cell, "Metal2", gate_left[0], loop_low, gate_left[1], 48.0)
-
-    # SPINES, alternating sources up to the vcc collector and drains down to the vcc_rf one
-    pairs = int(activ[0].width() // (2 * (SPINE + SPINE_GAP)))
-    pitch = activ[0].width() / pairs
-    spines = []
-    for pair in range(pairs):
-        x = left + pair * pitch
-        spines.append(("vcc", strap(cell, "Metal3", x, taps[0].bottom - 0.2, x + SPINE,
-                                    vcc_collector[1])))
-        x += pitch / 2
-        spines.append(("vcc_rf", strap(cell, "Metal3", x, rf_collector[0], x + SPINE,
-                                       activ[1].top - BAND_INSET)))
-    crossings = [(net, box) for (net, low), box in drawn.items()]
-    crossings += [("vcc", tap) for tap in taps]
-    for net, band in crossings:
-        for spine_net, spine in spines:
-            if spine_net == net and spine.left < band.right and spine.right > band.left:
-                via_array(cell, band & spine, 1)
+    # Both drains onto one bar under the pull-up, taken across to the left gate line
+    bar_low = pull_up_activ.bottom - 1.2
+    for drain in pull_up_stripes[1::2]:
+        strap(cell, "Metal1", drain.left, bar_low, drain.right, drain.bottom)
+    strap(cell, "Metal1", keep_drain.left, keep_drain.top, keep_drain.right, bar_low + 0.6)
+    drain_bar = strap(cell, "Metal1", pull_up_stripes[1].left, bar_low, keep_drain.right,
+                      bar_low + 0.6)
+    via_array(cell, drain_bar, 0)
+    strap(cell, "Metal2", drain_bar.left, bar_low, lines[0].right, bar_low + 0.6)
 
     # COLLECTORS AND SUPPLY STRAPS
-    # TopMetal2 vcc_rf covers the header in two arms, since no TopMetal2 may be wider than
-    # 30 um without slits (Slt.c). The pads at the left stay clear of both straps.
+    # Both TopMetal2 straps stay under 30 um tall, so neither needs slits (Slt.c), and the pads
+    # at the left lie between them.
     landings = int((width - 6.0 - LANDING) // LANDING_PITCH) + 1
     spacing = (width - 6.0 - LANDING) / (landings - 1)
     for low, high in (rf_collector, vcc_collector):
@@ -1115,14 +1139,9 @@ def draw_supply(cell):
             middle = (low + high) / 2
             via_stack(cell, "Metal3", "TopMetal2", x, middle - LANDING / 2, x + LANDING,
                       middle + LANDING / 2)
-    strap(cell, "TopMetal2", 0, 0, width, 18.0)
-    arm, slit = 28.0, 5.5
-    strap(cell, "TopMetal2", left - 1.0, 0, width, arm)
-    strap(cell, "TopMetal2", left - 1.0, arm + slit, width, rf_top)
-    for x in (left - 1.0, width - 4.0):
-        strap(cell, "TopMetal2", x, arm, x + 4.0, arm + slit)
+    strap(cell, "TopMetal2", 0, 0, width, rf_top)
     strap(cell, "TopMetal2", 0, vcc_bottom, width, height)
-    label(cell, "TopMetal2", width / 2, 9.0, "vcc_rf")
+    label(cell, "TopMetal2", width / 2, rf_top / 2, "vcc_rf")
     label(cell, "TopMetal2", width / 2, (vcc_bottom + height) / 2, "vcc")
 
     # RAIL DISCHARGE

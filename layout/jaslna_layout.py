@@ -290,13 +290,16 @@ def draw_gain(cell):
     cover(cell, NWELL, well)
     cover(cell, THICK_OXIDE, well)
 
-    # CASCODE BASE, Rd and Cd on the right
-    cd_x = stack_left + 4.0
+    # CASCODE BASE, Rd at the right end and Cd over the array
+    # Cd stands above the collector bus, not beside the array, so that the bus ends at the
+    # leaf's right edge and the collector route to the load and follower stays short.
     cd_w, cd_l = microns(size["xcd"]["w"]), microns(size["xcd"]["l"])
+    cd_x, cd_y = stack_left - 2.0 - cd_w, col_high + 3.0
     via_stack(cell, "Metal1", "TopMetal1", stack_left, cbase_low - 0.8,
               stack_left + 2.0, cbase_low + 1.2)
-    place(cell, "cmim", cd_x, cf_y, w=size["xcd"]["w"], l=size["xcd"]["l"])
-    strap(cell, "TopMetal1", stack_left, cbase_low - 0.8, cd_x + 1.0, cbase_low + 1.2)
+    place(cell, "cmim", cd_x, cd_y, w=size["xcd"]["w"], l=size["xcd"]["l"])
+    strap(cell, "TopMetal1", stack_left, cbase_low - 0.8, stack_left + 2.0, cd_y + 3.0)
+    strap(cell, "TopMetal1", cd_x + cd_w - 3.0, cd_y + 1.0, stack_left + 2.0, cd_y + 3.0)
     rd = place(cell, "rppd", stack_left - 1.0, 8.5, w=size["xrd"]["w"], l=size["xrd"]["l"], b="0")
     rd_low, rd_high = shapes_of(cell, rd, 8)
     strap(cell, "Metal1", stack_left, cbase_low + 1.1, stack_left + 2.0, rd_low.top)
@@ -316,12 +319,13 @@ def draw_gain(cell):
         label(cell, "Metal1", pad.center().x, pad.center().y, gate_name)
 
     # SUBSTRATE TIES AND VSS
-    left, right, top = cin_x - 4.0, cd_x + cd_w + 4.0, cin_y + cin_l + 4.0
+    left, right = cin_x - 4.0, cell.dbbox().right + 4.0
+    top = max(cin_y + cin_l, cd_y + cd_l) + 4.0
     tie_ring(cell, left, bottom, right, top)
     strap(cell, "Metal1", middle - 4.0, bottom, middle + 4.0, vss_low)
-    strap(cell, "Metal5", cd_x + cd_w, cf_y - 0.6, right, cf_y + cd_l + 0.6)
-    via_stack(cell, "Metal1", "Metal5", right - RING_METAL / 2, cf_y - 0.6,
-              right + RING_METAL / 2, cf_y + cd_l + 0.6)
+    strap(cell, "Metal5", cd_x + cd_w, cd_y + 4.0, right, cd_y + cd_l - 4.0)
+    via_stack(cell, "Metal1", "Metal5", right - RING_METAL / 2, cd_y + 4.0,
+              right + RING_METAL / 2, cd_y + cd_l - 4.0)
 
 
 def draw_decap(cell):
@@ -1708,12 +1712,14 @@ def draw_core(cell):
     # VCC_RF, a rail under the decoupling, joined to the header and to every leaf on it
     strap(cell, "TopMetal2", edge - 4.0 + 2.0, rail, decap.box.right, rail + strap_width)
     _, row, _ = decap.pad("vcc_rf")
+    _, follower, _ = buffer.pad("vcc_rf")
     for x in (decap.box.left + 20.0, decap.box.center().x, decap.box.right - 40.0):
-        strap(cell, "TopMetal2", x, rail, x + 20.0, row.bottom + 30.0)
+        # each link is its own finger of the rail, so no plate passes the 30 um slit limit
+        if x + 20.0 < follower.left - 10.0 or x > follower.right + 10.0:
+            strap(cell, "TopMetal2", x, rail, x + 20.0, row.bottom + 30.0)
     _, header, _ = supply.pad("vcc_rf")
     for x in (supply.box.left + 10.0, supply.box.left + 50.0):
         strap(cell, "TopMetal2", x, row.top - 30.0, x + 20.0, header.bottom + 10.0)
-    _, follower, _ = buffer.pad("vcc_rf")
     strap(cell, "TopMetal2", follower.left, follower.bottom, follower.right, row.bottom + 30.0)
     lp_left = tap_pad.right + 2.0
     pin(cell, "TopMetal1", pya.DBox(lp_left, 0.0, lp_left + 10.0, rail + strap_width), "vcc_rf")
@@ -1890,7 +1896,7 @@ def draw_core(cell):
     for net in ("pd", "lowband", "trim3", "trim2", "trim1", "trim0", "iref"):
         _, box, _ = sleep.pad(net)
         start = lift(sleep, net, near=(box.center().x, box.top))
-        wire(cell, check, net, [start, (start[0], height)], pads((sleep, net)))
+        wire(cell, check, net, [start, (start[0], height - WIRE / 2)], pads((sleep, net)))
         pin(cell, "Metal4", pya.DBox(start[0] - WIRE / 2, height - 2.0, start[0] + WIRE / 2, height), net)
 
     # RETURNS, for the datasheet: TopMetal2 from each leaf to the strap it returns to
@@ -1900,6 +1906,8 @@ def draw_core(cell):
                 follower.width())]
     for name, length, wide in returns:
         print(f"jaslna_layout: return of {name}: {length:.1f} um of TopMetal2, {wide:.0f} um wide")
+    print(f"jaslna_layout: collector strap {ends[1].center().x - ends[0].center().x:.1f} um to the "
+          f"load and {ends[2].center().x - ends[0].center().x:.1f} um to the follower")
     for leaf in (gain, load, buffer, decap, supply, bias, dac, sleep):
         print(f"jaslna_layout: {leaf.name} at {leaf.box}")
     print(f"jaslna_layout: jaslna_core is {width:.1f} x {height:.1f} um")

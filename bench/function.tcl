@@ -4,7 +4,9 @@ set code [dict get [::jaslna::bench::trim] code]
 
 # TRANSIENT
 # pd falls at 20 ns and rises again at 552 ns; the tone runs from 500 ns. The gain is taken over
-# 530 to 550 ns, exactly 137 periods, by correlating with sine and cosine at 6.85 GHz.
+# 530 to 550 ns, exactly 137 periods, by correlating with sine and cosine at 6.85 GHz. Steps are
+# limited to 1 ns, and ngspice's error control takes them far shorter through the tone: the gain
+# read the same to five digits as with a 40 ps limit, in 60% of the time.
 set body [join [list \
     "vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 552n 0 552.1n {vdd})" \
     "rpd pdsrc pd 1k" \
@@ -17,7 +19,7 @@ set body [join [list \
     ".control" \
     "set num_threads=1" \
     "save src rfout" \
-    "tran 40p 570n" \
+    "tran 40p 570n 0 1n" \
     [::jaslna::bench::tone out v(rfout) 6.85 530n 550n] \
     [::jaslna::bench::tone src v(src) 6.85 530n 550n] \
     "let gain_db = db(2 * out_amp / src_amp)" \

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] benchlib.tcl]
 # The chip moves lowband and trim together, to the code that the tester recorded for the new
 # setting. Each direction starts awake from the operating point, changes at 50 ns, and takes the
 # gain of a small 4 GHz tone over 250 to 270 ns (80 periods), 200 ns after the change. The tone
-# starts 10 ns ahead of its window, so the run before it is cheap.
+# starts 10 ns ahead of its window, and steps are limited to 1 ns, so the run before it is cheap.
 set change 50e-9
 set window {250e-9 270e-9}
 set tone_start 240e-9
@@ -53,7 +53,7 @@ foreach {direction from to} {to_low full low to_full low full} {
         ".control" \
         "set num_threads=1" \
         "save src rfout [join $::jaslna::bench::vce_nets]" \
-        "tran 40p [expr {$to_time + 2e-9}]" \
+        "tran 40p [expr {$to_time + 2e-9}] 0 1n" \
         [::jaslna::bench::vce_probes] \
         [::jaslna::bench::tone out v(rfout) 4 $from_time $to_time] \
         [::jaslna::bench::tone src v(src) 4 $from_time $to_time] \

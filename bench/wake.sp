@@ -45,7 +45,8 @@ foreach case 0 1 2 3 4
   save vcc vcc#branch viref#branch l.xdut.xlp.lcoil#branch
   save xdut.vcc_rf xdut.xcore.col xdut.xcore.xgain_q1c xdut.xcore.xbuf_e3 xdut.xcore.xbuf_e4 xdut.xcore.vbias xdut.xcore.xbias_d2 xdut.xcore.xbias_d3 xdut.xcore.xbias_e3r
   save xdut.xcore.xgain_base xdut.xcore.xgain_cbase xdut.xcore.xbuf_b3 xdut.xcore.vb3 xdut.xcore.xbias_bb
-  tran 0.5n $stop
+  * A 2 ns step limit gave every figure within 0.3 ns and 1% of a 0.5 ns limit, in half the time.
+  tran 0.5n $stop 0 2n
 
   * every HBT: Q1, Q2, Q3, Q4, Qb, Qd2, Qd3
   let vce_1 = v(xdut.xcore.xgain_q1c)

@@ -28,7 +28,7 @@ Block diagram
    iref, pd, lowband, ───────── jaslna_sleep: input buffers, iref switch, sleep sequence,
    trim[3:0]                    gain-setting switch drive
 
-The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the PDK's parametric cells. The load, the follower, the sleep logic and the supply header are schematic blocks. The inductors are lumped parts outside the core, and the chip's RF pad with its ESD pair is part of the application circuit.
+Every leaf is drawn from the PDK's parametric cells, and the eight leaves form one hard macro, jaslna_core (see Hard macro). The inductors are lumped parts outside the core, and the chip's RF pad with its ESD pair is part of the application circuit.
 
 Pins
 ----
@@ -543,6 +543,81 @@ The parameters come from block simulations at each corner, made by bench/model.t
 In the low band at 4 GHz the model lies within 0.023 dB of the extracted macro at every corner, and its wake-up delay is 9.8 to 10.0% over the transistors'. The model's IIP3 comes from the block two-tone at each corner and is -13.3 dBm at typical in the low band. The specification's limit on the S21 difference is 0.5 dB at every corner, and the model's delay must lie 0 to 20% over the transistors'.
 
 To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the `make signoff` run of 17:42 UTC named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
+
+Hard macro
+----------
+
+jaslna_core is the drawn macro that a chip places. It holds the eight leaves, joined by straight straps with no router: bias and control lines on Metal3 (across) and Metal4 (up and down), the collector on TopMetal2, and the rails on TopMetal1 and TopMetal2. It is 476.5 um by 388.4 um (185088 um2), drawn by layout/jaslna_layout.py (`make layout`). Its subcircuit is spice/jaslna_core.spice, and the application's top level, spice/jaslna.spice, adds the pad, the ESD pair, Lin and Lp around it.
+
+.. figure:: layout_core.png
+
+   jaslna_core, from the GDS that layout/jaslna_layout.py writes (`make plots`).
+
+The signal runs along the bottom row, from gin at the left edge through the gain stage, the load and the follower to rfout at the right edge. The gain stage's cascode decoupling stands over its array, so its collector bus ends at the leaf's edge, and the collector strap is 32 um long to the load and 68 um to the follower. vcc_rf runs as a 14 um TopMetal2 rail above the signal row, under the decoupling, and the header lies beyond the decoupling. vss runs as a 14 um TopMetal2 strap along the left, bottom and right edges, and vcc along the top edge. The bias mirror, the trim DAC and the sleep logic lie in a column at the left, beyond the rail, and their lines reach the signal row through a channel under the rail. Every pin is labelled on its metal at the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Edge
+     - Position (um)
+     - Connects to
+   * - gin
+     - TopMetal1
+     - left
+     - y 57.4 to 63.4
+     - Lin from the pad (the gain stage's input capacitor)
+   * - rfout
+     - Metal5
+     - right
+     - y 63.0 to 69.0
+     - the mixer
+   * - tap
+     - TopMetal1
+     - bottom
+     - x 238.5 to 244.5
+     - Lp, 0.15 nH to vcc_rf
+   * - vcc_rf
+     - TopMetal1
+     - bottom
+     - x 246.5 to 256.5
+     - Lp; the rail behind the header, for no other load
+   * - vcc
+     - TopMetal2
+     - top
+     - x 18.0 to 456.5
+     - 1.8 V supply
+   * - vss
+     - TopMetal2
+     - left, bottom and right
+     - the whole edge
+     - ground and substrate
+   * - pd, trim0 to trim3, lowband, iref
+     - Metal4
+     - top
+     - x 71.8, 105.1, 111.7, 118.4, 125.1, 131.7 and 144.0
+     - the chip's control and reference
+
+`make lef` writes the macro's LEF abstract to build/lef/jaslna_core.lef from the GDS (layout/write_lef.py): its size, each pin on its metal, and obstructions over every metal's extent less the pins. signoff/jaslna_core.toml checks the abstract against the layout. The xschem symbol xschem/jaslna_core.sym has its pins in the subcircuit's port order, which tests/test_core_symbol.py checks by netlisting a small schematic in batch.
+
+The macro's extraction is capacitance only. Its wiring capacitance is 2994 fF, of which the eight leaves' own extractions hold 2596 fF, so about 400 fF is in the routes between leaves (signoff/jaslna_core.toml, run of 22:59 UTC). The route capacitance on each net between leaves, from the same extraction, is in bench/route_loads.spice, which the model's block runs read.
+
+Magic extracts no inductance, so the returns that carry RF current are short and wide, and their drawn lengths are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return
+     - TopMetal2, length by width (um)
+   * - Q1's emitter strap to the bottom vss strap
+     - 34.8 by 51
+   * - the follower's vss strap to the bottom vss strap
+     - 11.9 by 56
+   * - the follower's vcc_rf strap to the decoupling's row
+     - 59.3 by 22
+
+With 50 pH in series with Q1's emitters, the least S21 in band moves by -1.32 dB and the greatest S11 by +1.92 dB in the full band, and by -0.27 dB and +0.41 dB in the low band, both at 10.6 GHz and 4.8 GHz ends respectively (schematic, typical, code 5, `make emitter-return` at commit 75c8f30). The same 50 pH on the core extracted flat moves them by -0.64 dB and -0.02 dB in the full band (the emitter bench's printed rows in the run named under Electrical characteristics). The difference between the two was not traced. These figures are printed, not held to a limit.
 
 Plots
 -----

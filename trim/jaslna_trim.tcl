@@ -2,8 +2,8 @@ package require Tcl 8.6
 package provide jaslna_trim 1.0
 
 namespace eval ::jaslna::trim {
-    variable target_db 12.86      ;# S21 at 6.85 GHz, typical corner, code 5
-    variable low_target_db 16.75  ;# S21 at 4 GHz, typical corner, code 5, low-band setting
+    variable target_db 12.84      ;# S21 at 6.85 GHz, typical corner, code 5, the core extracted flat
+    variable low_target_db 16.65  ;# S21 at 4 GHz, typical corner, code 5, low-band setting
     variable nominal_code 5
     variable limit_db 1.0
 

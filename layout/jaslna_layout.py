@@ -980,12 +980,19 @@ LANDING_PITCH = 10.0
 
 
 def header_bands(left, right):
-    """Band columns over the header, left to right, drains first."""
-    pitch = BAND + BAND_GAP
-    count = round((right - left - 2 * BAND_INSET + BAND_GAP) / pitch)
-    low = left + BAND_INSET
-    return [("vcc_rf" if index % 2 == 0 else "vcc", low + index * pitch, low + index * pitch + BAND)
-            for index in range(count)]
+    """Band columns over the header, left to right, drains first.
+
+    The bands are spread from one inset to the other at BAND_GAP or more. A band past the
+    Activ would reach the gate line at the far end of the fingers.
+    """
+    span = right - left - 2 * BAND_INSET
+    count = int((span + BAND_GAP) // (BAND + BAND_GAP))
+    pitch = (span - BAND) / (count - 1)
+    bands = []
+    for index in range(count):
+        low = snap(left + BAND_INSET + index * pitch)
+        bands.append(("vcc_rf" if index % 2 == 0 else "vcc", low, low + BAND))
+    return bands
 
 
 def band_pads(cell, stripes, low, high):
@@ -1089,7 +1096,7 @@ def draw_supply(cell):
 
     # GATE LINES at both ends of every finger, joined under the vcc_rf collector
     # The drivers sit at the left. The return strap takes their drive to the right ends, so
-    # no finger is driven through its full 100 um of poly.
+    # no finger is driven through its full length of poly.
     lines = []
     for side, edge in ((0, left - 0.56), (1, right + 0.56)):
         bars = []

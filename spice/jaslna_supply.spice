@@ -1,7 +1,7 @@
 .subckt jaslna_supply vcc vss vcc_rf wake nref discharge
 * HEADER
 * 40 mV at 16 mA with the gate at vss, slow_hot; L above minimum trims the sleep leakage.
-xmh vcc_rf gate vcc vcc sg13_hv_pmos w=6000u l=0.45u ng=60 ad=1140p as=1200p pd=6.02m ps=6.42m   ; 100 um fingers, 60 devices when extracted
+xmh vcc_rf gate vcc vcc sg13_hv_pmos w=6000u l=0.45u ng=30 ad=1200p as=1200p pd=6.41m ps=6.41m   ; 200 um fingers, 30 devices when extracted
 
 * SOFT START
 * The gate is discharged by a copy of iref, so the rail ramps over about 100 ns and never comes up without iref.

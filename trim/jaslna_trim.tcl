@@ -3,7 +3,7 @@ package provide jaslna_trim 1.0
 
 namespace eval ::jaslna::trim {
     variable target_db 12.84      ;# S21 at 6.85 GHz, typical corner, code 5, the core extracted flat
-    variable low_target_db 16.65  ;# S21 at 4 GHz, typical corner, code 5, low-band setting
+    variable low_target_db 16.58  ;# S21 at 4 GHz, low band: typical at code 5 reads 16.65
     variable nominal_code 5
     variable limit_db 1.0
 

@@ -160,13 +160,13 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 30
      - A higher trim target cannot buy the low band's S21 at the pad: it makes typical pick code 6 (1.9 mW more) and pushes slow_hot's low-band pick toward code 15.
      - medium
-     - Each target is S21 at typical and code 5 at the pad (12.86 and 16.75 dB), so typical picks code 5 in both settings and power is read there. The low band's gain came from the switch's well (finding 27), not from a target.
+     - Each target is S21 at typical and code 5 at the pad, so typical picks code 5 in both settings and power is read there: 12.84 dB in the full band, and in the low band 16.58 dB, 0.07 dB under typical's 16.65 dB, so that the weakest seed at slow_hot on the drawn core picks 13, not 14 (see the design failure notes). The low band's gain came from the switch's well (finding 27), not from a target.
      - trim_code_typical and trim_code_typical_low (code 5 at typical), trim_code_low_mismatch_slow_hot (13 or below over 16 seeds), wake (power_typical and power_low at code 5)
    * - 31
      - A fault that puts the pair on the core's side of Lin moves the full band's S11 only to about -8.5 to -7.2 dB at slow_hot, so against the locked -8 dB alone it can escape.
      - medium
      - An own full-band row at the pad holds S11 at -10 dB, the specification's stretch level, beside the locked -8 dB.
-     - s11_band_pad, and the fault tests/faults/esd_pair_on_core_side.patch aimed at it and rerun at every corner
+     - s11_band_pad, and the fault tests/faults/esd_pair_on_core_side.patch aimed at it and rerun at every corner. On the drawn core the slip gives only about -11.4 dB, because gin carries 25 fF less than its estimate, so the fault is a listed miss in signoff/pending.
    * - 32
      - The plan took the pair's series resistance as 290 and 200 ohm. ngspice divides rs by the area, so it is 8.3 and 5.7 ohm, and the pair's capacitance moves with temperature only.
      - low

@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,cros
 LEAF ?=
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: typical typical-benches test unit model signoff $(CONFIG_RUNS) pending layout lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical typical-benches test ci-unit ci-model unit model signoff $(CONFIG_RUNS) pending layout lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner, in both gain settings where it has low-band rows
 # The benches are independent, so they run side by side, JOBS at a time unless make is given its own -j.
@@ -65,8 +65,25 @@ $(CROSSING_RUNS): crossing-%: layout
 	$(SIGNOFF) sim crossings/jaslna_crossings.toml $(lastword $(subst -, ,$*)) \
 	    --corner $(firstword $(subst -, ,$*)) --out build/crossings/$* > build/crossings/$*.txt
 
-# TESTS, as CI runs them
-test: unit model layout signoff pending
+# TESTS, as CI runs them: the unit tests and the model's testbench run beside the signoff
+# configurations, and every log is printed whole once all have ended
+test: layout lef
+	@mkdir -p build/ci && rm -f build/ci/*.log
+	@status=0; \
+	$(MAKE) -k $(if $(filter -j% --jobserver%,$(MAKEFLAGS)),,-j$(JOBS)) ci-unit ci-model $(CONFIG_RUNS) > /dev/null 2>&1 || status=1; \
+	for log in unit model $(patsubst signoff-%,%,$(CONFIG_RUNS)); do \
+	    echo "== $$log"; \
+	    cat build/ci/$$log.log || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+ci-unit:
+	$(MAKE) unit > build/ci/unit.log 2>&1
+
+ci-model:
+	$(MAKE) model > build/ci/model.log 2>&1
 
 unit:
 	tclsh trim/tests/all.tcl

@@ -104,7 +104,7 @@ foreach device $::jaslna::bench::vce_devices {
 
 # P1DB AT TYPICAL, full band
 if {[::jaslna::bench::env SIGNOFF_CORNER] eq "typical" && ![::jaslna::bench::lowband]} {
-    set levels {-24 -22 -21 -20 -19 -17}
+    set levels {-22 -21 -20 -19}
     set sweep [::jaslna::overdrive::run p1db "jaslna power sweep at 6.85 GHz, code $code" \
         $code $levels 30e-9 5p 0]
 

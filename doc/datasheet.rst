@@ -110,9 +110,9 @@ Operating conditions
 
 iref must flow whenever pd is low. Without it the header never turns on and the macro stays asleep, so a missing reference costs gain, not the device. The chip may leave iref on in sleep, since the open switch lets its source saturate at vcc.
 
-The trim covers iref 25% low or high in both settings at every corner. With iref at 37.5 and 62.5 uA the picked codes run from 3 to 15 and the trimmed S21 stays within -0.66 to +0.20 dB of its target (printed trim runs of the run named under Electrical characteristics). The low band at slow_hot with iref 25% low picks code 15, the end of the range, and a reference outside these limits has not been simulated.
+The trim covers iref 25% low or high in both settings at every corner. With iref at 37.5 and 62.5 uA the picked codes run from 3 to 15 and the trimmed S21 stays within -0.54 to +0.27 dB of its typical value (printed trim runs of the run named under Electrical characteristics). The low band at slow_hot with iref 25% low picks code 15, the end of the range, and a reference outside these limits has not been simulated.
 
-The largest RF input is set by the collector voltages, not by linearity. In the full band, at -6 dBm and 6.85 GHz, the highest Vce of any HBT is 1.37 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 10.5 to 13.7 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In earlier runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm (at the pin, before the pad was added). The low band has 4.0 dB more gain, so its largest input is -9.5 dBm, where Q4's Vce reaches 1.44 V at fast_hot with a 4 GHz tone (extracted, at the pad, the run named under Electrical characteristics).
+The largest RF input is set by the collector voltages, not by linearity. In the full band, at -6 dBm and 6.85 GHz, the highest Vce of any HBT is 1.37 V (Q4, the follower's sink, at fast_hot), while the gain there is already compressed by 10.7 to 13.7 dB. The sink's Vce rises by about 80 mV a dB above -6 dBm. In earlier runs of the overdrive bench at higher levels at fast_hot, it reached 1.46 V at -5 dBm and 1.53 V at -3 dBm, and Q2's Vce reached 1.57 V at 0 dBm (at the pin, before the pad was added). The low band has 4.0 dB more gain, so its largest input is -9.5 dBm, where Q4's Vce reaches 1.43 V at fast_hot with a 4 GHz tone (extracted, at the pad, the run named under Electrical characteristics).
 
 The gain setting may be changed while the macro is awake. The chip moves lowband and the trim pins together, to the code recorded for the new setting, and the gain is within 0.1 dB of the new setting's small-signal S21 200 ns later in both directions at every corner. lowband is ignored in sleep, and the macro wakes into either setting.
 
@@ -149,12 +149,12 @@ Lin may be a spiral. The match tolerates 30 fF at each end of Lin, which costs a
 
 The pair steers an ESD strike into vcc or vss. It needs the chip's supply clamp between vcc and vss, which lies outside the macro and is not in the PDK's SPICE models. No ESD event is simulated: the PDK's ESD models are level-1 compact diodes, fit for small signal and leakage but not for the ampere currents of a strike, and the clamp that carries them is the chip's. The pair's rating is the PDK's 2 kV for its cells.
 
-The pair stays below conduction at the largest input. At -6 dBm in the full band the pad swings at most 0.20 V peak, and at -9.5 dBm in the low band 0.16 V (overdrive bench, every corner, extracted, the run named under Electrical characteristics), well below the pair's forward voltage. In sleep a fully reflected -6 dBm tone would reach about twice that, which has not been simulated. The PDK's general analog pad cell, sg13g2_IOPadAnalog, carries MOS clamps sized for its I/O ring, not for 10 GHz, and is not the cell meant here.
+The pair stays below conduction at the largest input. At -6 dBm in the full band the pad swings at most 0.22 V peak, and at -9.5 dBm in the low band 0.16 V (overdrive bench, every corner, extracted, the run named under Electrical characteristics), well below the pair's forward voltage. In sleep a fully reflected -6 dBm tone would reach about twice that, which has not been simulated. The PDK's general analog pad cell, sg13g2_IOPadAnalog, carries MOS clamps sized for its I/O ring, not for 10 GHz, and is not the cell meant here.
 
 Electrical characteristics
 --------------------------
 
-The figures below are from `signoff run signoff/jaslna.toml --release` on 24 December 2026, 18:47 UTC, at commit 9d2f146 (signoff 1.6c), which ended SIGNOFF PASS. It ran the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim of each setting, and gave the same spec table as the `make signoff` run of 17:42 UTC on the same commit, from which the plots and the model's parameter files are drawn. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure, or the range over codes 0, 5 and 15 where the row names them. Every RF figure is taken at the pad, through the pad's 31 fF and the ESD pair, at the code that the trim procedure picked at each corner in that setting (full band 5, 5, 6 and 7, low band 5, 5, 6 and 12). "Extracted" means the transistor-level macro with jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap simulated from their extracted layouts and the other leaves from their schematics. The Rf switch's n-well is tied to vcc_rf and is not extracted, because the PDK's extraction has no n-well to substrate capacitance. It is simulated as a stated 20 fF on vcc_rf.
+The figures below are from `signoff run signoff/jaslna.toml --release` on 25 December 2026, started 00:25 UTC, at commit e47c958 (signoff 1.6c), which passed all 45 spec rows, caught four of its five planted faults and ended SIGNOFF FAIL: the release admits no open item, and the ESD-pair fault stands in signoff/pending as a listed miss (see the design failure notes). It ran the typical, slow_cold, fast_hot and slow_hot corners, with 16 mismatch samples at every corner for the trim of each setting, and the plots and the model's parameter files are drawn from the same run. Min and max are taken over the corners, and over the samples where the row names them. Typ is the typical corner's figure. Where a row names codes 0, 5 and 15, each corner's figure is the worst over those codes. Every RF figure is taken at the pad, through the pad's 31 fF and the ESD pair, at the code that the trim procedure picked at each corner in that setting (full band 5, 5, 6 and 7, low band 5, 5, 6 and 11). "Extracted" means the transistor-level macro as jaslna_core extracted flat from its layout, routes between leaves included. The Rf switch's n-well is tied to vcc_rf and is not extracted, because the PDK's extraction has no n-well to substrate capacitance. It is simulated as a stated 20 fF on vcc_rf.
 
 Full band, lowband low:
 
@@ -169,39 +169,39 @@ Full band, lowband low:
      - Unit
      - Source
    * - S21, least from 3.1 to 10.6 GHz
-     - 12.54
-     - 12.69
-     - 12.88
+     - 12.64
+     - 12.64
+     - 12.84
      - dB
      - extracted
    * - Gain flatness, greatest less least S21 in band
-     - 0.16
-     - 0.21
-     - 0.23
+     - 0.14
+     - 0.29
+     - 0.35
      - dB
      - extracted
    * - S21 at 6.85 GHz after trim, less the target, corners and 16 samples at each
-     - -0.21
+     - -0.26
      - 0.00
-     - 0.25
+     - 0.30
      - dB
      - extracted
    * - S11 at the pad, greatest in band
-     - -15.61
-     - -13.13
-     - -11.69
+     - -16.20
+     - -13.36
+     - -11.79
      - dB
      - extracted
    * - NF at the pad, greatest in band, source at 290 K
-     - 2.34
-     - 2.70
-     - 3.42
+     - 2.32
+     - 2.67
+     - 3.38
      - dB
      - extracted
    * - Rollett K, least from 0.5 to 20 GHz
-     - 19.3
-     - 20.0
-     - 21.2
+     - 18.3
+     - 19.8
+     - 21.6
      - 
      - extracted
    * - \|Delta\|, greatest from 0.5 to 20 GHz
@@ -211,81 +211,81 @@ Full band, lowband low:
      - 
      - extracted
    * - Input IP3, two tones at 6.85 and 6.90 GHz
-     - -10.3
-     - -10.3
-     - -10.3
+     - -10.7
+     - -10.7
+     - -10.7
      - dBm
      - schematic, typical only
    * - Input 1 dB compression point at 6.85 GHz
-     - -19.9
-     - -19.9
-     - -19.9
+     - -20.2
+     - -20.2
+     - -20.2
      - dBm
      - extracted, typical only
    * - Gain compression of a -6 dBm tone at 6.85 GHz
-     - 10.5
+     - 10.7
      - 12.0
      - 13.7
      - dB
      - extracted
    * - Highest Vce of any HBT with a -6 dBm tone
-     - 1.12
-     - 1.21
+     - 1.14
+     - 1.22
      - 1.37
      - V
      - extracted
    * - Peak voltage at the pad with a -6 dBm tone
-     - 0.18
      - 0.19
-     - 0.20
+     - 0.22
+     - 0.22
      - V
      - extracted
    * - Power with pd low, code 5
-     - 21.7
-     - 21.7
-     - 21.7
+     - 21.6
+     - 21.6
+     - 21.6
      - mW
      - extracted, typical only
    * - Supply current in sleep, 1.0 to 1.4 us after pd rises, codes 0, 5 and 15
-     - 0.070
+     - 0.067
      - 
-     - 0.075
+     - 0.071
      - uA
      - extracted, fast_hot only
    * - Wake-up, pd falling to Q1's collector current within 2%, codes 0, 5 and 15
-     - 155
-     - 174 to 205
-     - 299
+     - 124
+     - 201
+     - 294
      - ns
      - extracted
    * - Q1's current overshoot during wake-up, codes 0, 5 and 15
      - 0.0
-     - 0.0 to 0.8
-     - 12.3
+     - 0.0
+     - 0.6
      - %
      - extracted
    * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
-     - 0.95
-     - 0.99 to 1.10
-     - 1.13
+     - 0.93
+     - 1.11
+     - 1.14
      - V
      - extracted
    * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
-     - 0.417
-     - 0.494 to 0.608
-     - 0.673
+     - 0.418
+     - 0.608
+     - 0.674
      - V
      - extracted
    * - Highest HBT base voltage in sleep
      - 0.001
-     - 0.002 to 0.003
-     - 0.030
+     - 0.003
+     - 0.029
      - V
      - extracted
    * - Trim code picked, corners and 16 samples at each
-     - 4
+     - 2
      - 5
-     - 8
+     - 9
      - 
      - extracted
    * - Bias current step between adjacent codes
@@ -295,9 +295,9 @@ Full band, lowband low:
      - LSB
      - extracted
    * - Model against transistors, \|S21 difference\| at 6.85 GHz and the picked code
-     - 0.008
-     - 0.008
-     - 0.060
+     - 0.014
+     - 0.014
+     - 0.023
      - dB
      - model and extracted
 
@@ -314,45 +314,45 @@ Low band, lowband high:
      - Unit
      - Source
    * - S21, least from 3.1 to 4.8 GHz
-     - 16.68
-     - 16.68
-     - 16.82
+     - 16.54
+     - 16.58
+     - 16.72
      - dB
      - extracted
    * - Gain flatness, greatest less least S21 from 3.1 to 4.8 GHz
      - 0.07
      - 0.11
-     - 0.15
+     - 0.17
      - dB
      - extracted
    * - S21 at 4 GHz after trim, less the target, corners and 16 samples at each
-     - -0.24
-     - 0.00
-     - 0.23
+     - -0.28
+     - 0.07
+     - 0.25
      - dB
      - extracted
    * - S21 at 6.85 GHz
-     - 16.46
-     - 16.47
-     - 16.63
+     - 16.28
+     - 16.35
+     - 16.53
      - dB
      - extracted
    * - S21 at 10.6 GHz
-     - 15.70
-     - 15.94
-     - 16.15
+     - 15.53
+     - 15.80
+     - 16.07
      - dB
      - extracted
    * - S11 at the pad, greatest from 3.1 to 4.8 GHz
-     - -17.71
-     - -12.93
-     - -11.67
+     - -17.95
+     - -13.00
+     - -11.62
      - dB
      - extracted
    * - S11 at 3.1 GHz at each seed's picked code, 16 samples at each corner
-     - -17.60
-     - 
-     - -10.73
+     - -18.52
+     - -13.00
+     - -10.80
      - dB
      - extracted
    * - NF at the pad, greatest from 3.1 to 4.8 GHz, source at 290 K
@@ -362,99 +362,99 @@ Low band, lowband high:
      - dB
      - extracted
    * - Rollett K, least from 0.5 to 20 GHz
-     - 16.2
-     - 16.4
-     - 16.9
+     - 17.5
+     - 17.9
+     - 18.2
      - 
      - extracted
    * - \|Delta\|, greatest from 0.5 to 20 GHz
      - 0.37
-     - 0.42
+     - 0.41
      - 0.47
      - 
      - extracted
    * - Input IP3, two tones at 4.00 and 4.05 GHz
-     - -13.3
-     - -13.3
-     - -13.3
+     - -13.5
+     - -13.5
+     - -13.5
      - dBm
      - schematic, typical only
    * - Gain compression of a -9.5 dBm tone at 4 GHz
-     - 9.8
+     - 9.9
      - 11.5
      - 13.7
      - dB
      - extracted
    * - Highest Vce of any HBT with a -9.5 dBm tone
      - 1.21
-     - 1.26
-     - 1.44
+     - 1.25
+     - 1.43
      - V
      - extracted
    * - Peak voltage at the pad with a -9.5 dBm tone
-     - 0.13
+     - 0.14
      - 0.15
      - 0.16
      - V
      - extracted
    * - Power with pd low, code 5
-     - 21.7
-     - 21.7
-     - 21.7
+     - 21.6
+     - 21.6
+     - 21.6
      - mW
      - extracted, typical only
    * - Supply current in sleep, codes 0, 5 and 15
-     - 0.069
+     - 0.066
      - 
-     - 0.078
+     - 0.073
      - uA
      - extracted, fast_hot only
    * - Wake-up into the low band, codes 0, 5 and 15
-     - 140
-     - 199 to 264
-     - 360
+     - 152
+     - 229
+     - 341
      - ns
      - extracted
    * - Highest Vce of any HBT through sleep, wake-up and operation, no RF
-     - 0.92
-     - 0.96 to 1.05
-     - 1.13
+     - 0.94
+     - 1.09
+     - 1.14
      - V
      - extracted
    * - Lowest Vce of any HBT while awake, codes 0, 5 and 15
-     - 0.416
-     - 0.476 to 0.608
+     - 0.417
+     - 0.608
      - 0.673
      - V
      - extracted
    * - Trim code picked, corners and 16 samples at each
-     - 4
+     - 2
      - 5
      - 13
      - 
      - extracted
    * - S21 at 4 GHz at the full band's code, less the low band's target (one code for both), corners and samples
-     - -0.97
-     - 0.00
-     - 0.25
+     - -0.85
+     - 0.07
+     - 0.22
      - dB
      - extracted
    * - Gain 200 ns after lowband and trim change together, less the new setting's S21, both directions
-     - -0.082
-     - -0.055 to -0.028
+     - -0.087
+     - -0.062
      - -0.024
      - dB
      - extracted
    * - Highest Vce of any HBT within 200 ns of a setting change
-     - 0.94
+     - 0.93
      - 1.02
      - 1.06
      - V
      - extracted
    * - Model against transistors, \|S21 difference\| at 4 GHz and the picked code
-     - 0.004
-     - 0.013
-     - 0.023
+     - 0.017
+     - 0.041
+     - 0.056
      - dB
      - model and extracted
 
@@ -474,7 +474,7 @@ The production tester trims each part once in each gain setting, with the proced
 
 1. Power the part at 1.8 V with iref flowing and pd low.
 2. With lowband low, measure S21 at 6.85 GHz, from a 50 ohm source into 50 ohm with 150 fF, at each of the 16 codes. With lowband high, measure S21 at 4 GHz at each code.
-3. Call ``::jaslna::trim::run_settings PART MEASURE -record FILE``, where MEASURE is a command that takes the setting (full or low) and a code and returns S21 in dB. In each setting it picks the code whose S21 lies nearest that setting's typical value, 12.86 dB at 6.85 GHz in the full band and 16.75 dB at 4 GHz in the low band (S21 at the typical corner and code 5, at the pad), and judges it.
+3. Call ``::jaslna::trim::run_settings PART MEASURE -record FILE``, where MEASURE is a command that takes the setting (full or low) and a code and returns S21 in dB. In each setting it picks the code whose S21 lies nearest that setting's typical value, 12.84 dB at 6.85 GHz in the full band (S21 at the typical corner and code 5, at the pad) and 16.58 dB at 4 GHz in the low band (0.07 dB under the same reading, 16.65 dB, so that the weakest seed at slow_hot keeps two codes of range), and judges it.
 4. Program both codes. The chip applies the low band's code whenever it raises lowband, so lowband and trim change together. A part whose best code still misses by more than 1 dB in either setting is returned as rejected and must not be shipped.
 
 Each part adds one line to the record: part, then code, S21 at that code and S21 at code 5 for the full band and again for the low band, and the status (trimmed or rejected). ``::jaslna::trim::run PART MEASURE -setting full|low`` trims one setting alone. The procedure fails, and records nothing, on a measurement that is missing, not a number or not finite.
@@ -509,40 +509,40 @@ The parameters come from block simulations at each corner, made by bench/model.t
      - IIP3, model (dBm)
    * - typical
      - 5
-     - 12.853
-     - 12.862
-     - 0.008
-     - 214
-     - 195
-     - -10.3
+     - 12.823
+     - 12.836
+     - 0.014
+     - 233
+     - 212
+     - -10.7
    * - slow_cold
      - 5
-     - 13.008
-     - 13.022
-     - 0.014
-     - 318
+     - 12.972
+     - 12.994
+     - 0.022
+     - 317
      - 289
-     - -13.0
+     - -13.4
    * - fast_hot
      - 6
-     - 13.029
-     - 13.009
-     - 0.020
-     - 195
-     - 176
-     - -8.3
+     - 13.003
+     - 12.980
+     - 0.023
+     - 161
+     - 148
+     - -8.6
    * - slow_hot
      - 7
-     - 12.787
-     - 12.727
-     - 0.060
-     - 207
-     - 188
-     - -8.5
+     - 12.802
+     - 12.780
+     - 0.022
+     - 139
+     - 128
+     - -8.9
 
-In the low band at 4 GHz the model lies within 0.023 dB of the extracted macro at every corner, and its wake-up delay is 9.8 to 10.0% over the transistors'. The model's IIP3 comes from the block two-tone at each corner and is -13.3 dBm at typical in the low band. The specification's limit on the S21 difference is 0.5 dB at every corner, and the model's delay must lie 0 to 20% over the transistors'.
+In the low band at 4 GHz the model lies within 0.056 dB of the extracted macro at every corner, and its wake-up delay is 8.5 to 9.9% over the transistors'. The model's IIP3 comes from the block two-tone at each corner and is -13.5 dBm at typical in the low band. The specification's limit on the S21 difference is 0.5 dB at every corner, and the model's delay must lie 0 to 20% over the transistors'.
 
-To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the `make signoff` run of 17:42 UTC named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
+To use the model, compile model/jaslna.sv with the chip's testbench and give it a parameter file, either as its PARAM_FILE parameter or as +params=FILE. model/params/ holds the files of the four corners from the release run named above, written by bench/model.tcl. CARRIER_HZ sets the frequency at which the band tables are read (6.85 GHz by default, so a low-band user sets 4 GHz or the carrier in use), and NOISE_BW_HZ adds the model's input noise over that bandwidth, drawn once for each change of rfin. `make model` runs the model's self-checking Icarus testbench.
 
 Hard macro
 ----------
@@ -601,7 +601,7 @@ The signal runs along the bottom row, from gin at the left edge through the gain
 
 `make lef` writes the macro's LEF abstract to build/lef/jaslna_core.lef from the GDS (layout/write_lef.py): its size, each pin on its metal, and obstructions over every metal's extent less the pins. signoff/jaslna_core.toml checks the abstract against the layout. The xschem symbol xschem/jaslna_core.sym has its pins in the subcircuit's port order, which tests/test_core_symbol.py checks by netlisting a small schematic in batch.
 
-The macro's extraction is capacitance only. Its wiring capacitance is 2994 fF, of which the eight leaves' own extractions hold 2596 fF, so about 400 fF is in the routes between leaves (signoff/jaslna_core.toml, run of 22:59 UTC). The route capacitance on each net between leaves, from the same extraction, is in bench/route_loads.spice, which the model's block runs read.
+The macro's extraction is capacitance only. Its wiring capacitance is 3158 fF, of which the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves (`signoff run` of signoff/jaslna_core.toml and of each leaf's configuration, 25 December, 00:28 to 00:40 UTC, on the design of commit e47c958). The route capacitance on each net between leaves, from the core's extraction, is in bench/route_loads.spice, which the model's block runs read: 8.0 fF on the collector, 4.8 fF on gin and 12.6 fF on tap.
 
 Magic extracts no inductance, so the returns that carry RF current are short and wide, and their drawn lengths are:
 
@@ -617,12 +617,12 @@ Magic extracts no inductance, so the returns that carry RF current are short and
    * - the follower's vcc_rf strap to the decoupling's row
      - 59.3 by 22
 
-With 50 pH in series with Q1's emitters, the least S21 in band moves by -1.32 dB and the greatest S11 by +1.92 dB in the full band, and by -0.27 dB and +0.41 dB in the low band, both at 10.6 GHz and 4.8 GHz ends respectively (schematic, typical, code 5, `make emitter-return` at commit 75c8f30). The same 50 pH on the core extracted flat moves them by -0.64 dB and -0.02 dB in the full band (the emitter bench's printed rows in the run named under Electrical characteristics). The difference between the two was not traced. These figures are printed, not held to a limit.
+With 50 pH in series with Q1's emitters, on the schematic at typical and code 5, the least S21 in band falls by 1.32 dB and the greatest S11 rises by 1.92 dB in the full band, both at 10.6 GHz, and by 0.27 dB and 0.41 dB in the low band (`make emitter-return`, 25 December, 00:48 UTC, commit 0b97d75). The same 50 pH on the core extracted flat moves them by -0.64 dB and -0.05 dB in the full band and by -0.16 dB and -0.21 dB in the low band (the emitter bench's printed rows in the run named under Electrical characteristics). The difference between the schematic and the extracted core was not traced. These figures are printed, not held to a limit.
 
 Plots
 -----
 
-The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the outputs of the `make signoff` run of 17:42 UTC named above (the same figures as the release run), at each corner's picked code.
+The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the outputs of the release run named above, at each corner's picked code.
 
 .. figure:: datasheet_s21_s11.png
 
@@ -644,11 +644,19 @@ The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the o
 
    Wake-up at typical and code 5, extracted: the vcc supply current and Q1's collector current after pd falls at 100 ns.
 
-The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`):
+The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`), with their areas from their own configurations:
 
 .. figure:: layout_gain.png
 
-   jaslna_gain, 17385 um2, with the Rf switch above the left end of the collector bus.
+   jaslna_gain, 17005 um2, with the Rf switch above the left end of the collector bus and Cd over the array.
+
+.. figure:: layout_load.png
+
+   jaslna_load, 932 um2.
+
+.. figure:: layout_buffer.png
+
+   jaslna_buffer, 10482 um2.
 
 .. figure:: layout_dac.png
 
@@ -657,6 +665,14 @@ The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`
 .. figure:: layout_bias.png
 
    jaslna_bias, 9414 um2.
+
+.. figure:: layout_sleep.png
+
+   jaslna_sleep, 4301 um2.
+
+.. figure:: layout_supply.png
+
+   jaslna_supply, 18880 um2, the header as 30 fingers of 200 um.
 
 .. figure:: layout_decap.png
 

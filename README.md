@@ -2,7 +2,7 @@
 
 jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode with an rppd resistor fed back from collector to base, which sets a real 50 ohm input (Rf = Rs (1 + |Av|)) while the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower complete it. A power-down pin puts it to sleep at tens of nanoamperes, and it wakes into specification within 500 ns. The lowband pin selects a second gain setting for the 3.1 to 4.8 GHz group: hv PMOS switches open one of the two load branches and one of the two feedback branches, which gives 4.0 dB more gain at 4 GHz at the same current at typical, with the input still matched. Every RF figure is taken at the chip's RF pad: the pad and the kit's 2 kV ESD pair sit on rfin in the top-level netlist, and Lin joins them to the core.
 
-Every block is hand-written SPICE on the kit's devices. The gain stage, the trim DAC, the bias mirror and the decoupling are drawn from the kit's parametric cells by one KLayout script, and the macro's benches simulate their extracted netlists. The load, the follower, the sleep logic and the supply header are still simulated from their schematics.
+Every block is hand-written SPICE on the kit's devices. All eight leaves are drawn from the kit's parametric cells by one KLayout script, which also places them and joins them with straight straps into the hard macro jaslna_core (476.5 um by 388.4 um). The macro's benches simulate that core extracted flat, routes included, and the model's block runs simulate each leaf from its own extraction. spice/jaslna_core.spice is the core's subcircuit, with gin, tap and vcc_rf as pins for the lumped Lin and Lp, and spice/jaslna.spice adds the pad, the ESD pair and both inductors around it.
 
 ```
  vcc ──────────────┬──────────────────────────────────────────────┐
@@ -28,107 +28,115 @@ Every block is hand-written SPICE on the kit's devices. The gain stage, the trim
 
 ## Results
 
-From `make signoff` on 24 December 2026 (17:42 UTC, at commit 9d2f146), which ran `signoff run signoff/jaslna.toml` (signoff 1.6c) at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples, and from `signoff run signoff/jaslna.toml --release` on the same commit (18:47 UTC), which ended SIGNOFF PASS with the same spec table. The macro's figures are from the extracted core: jaslna_gain, jaslna_dac, jaslna_bias and jaslna_decap are extracted from build/gds, and the other leaves are schematic. Every RF row is taken at the chip's RF pad, through the pad's 31 fF and the kit's 2 kV ESD pair, at the code that the trim procedure picks at each corner in each setting. The run passed all 45 spec rows and caught all five faults. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots. The last column gives the figure at the macro's pin, before the pad and the pair were added, from the `make signoff` run of 24 December, 12:38 UTC.
+From `signoff run signoff/jaslna.toml --release` on 25 December 2026 (started 00:25 UTC, at commit e47c958, signoff 1.6c), at the typical, slow_cold, fast_hot and slow_hot corners with 16 mismatch samples. Every macro bench simulated jaslna_core extracted flat from build/gds/jaslna_core.gds, routes included, and the model's block runs simulated each leaf from its own extraction. Every RF row is taken at the chip's RF pad, through the pad's 31 fF and the kit's 2 kV ESD pair, at the code that the trim procedure picks at each corner in each setting. The run passed all 45 spec rows, caught four of the five faults and ended SIGNOFF FAIL, because the release admits no open item and the fifth fault, the ESD pair on the core's side of Lin, stands in signoff/pending as a listed miss. The datasheet, doc/datasheet.rst, gives the electrical characteristics from the same run as min, typical and max, with its plots. The last column gives the worst figure of the release run of 24 December, 18:47 UTC (commit 9d2f146), with four leaves drawn and the routes between leaves as estimated wire loads.
 
 ### Full band (lowband low)
 
-| Row | Limit | Worst, at the pad | Where | Before, at the pin |
+| Row | Limit | Worst, drawn core | Where | Before, four leaves drawn |
 |---|---|---|---|---|
-| Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 12.84 dB | typical | 12.73 dB |
-| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 12.71 dB | slow_hot | 12.73 dB |
-| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.54 dB | slow_hot | 12.31 dB |
-| S11, greatest in band | at most -8 dB | -11.69 dB | slow_cold | -10.54 dB |
-| S11 at the pad, greatest in band (own row) | at most -10 dB | -11.69 dB | slow_cold | |
-| NF, greatest in band | at most 5 dB | 3.42 dB | slow_hot | 3.26 dB |
-| Gain flatness (printed) | | 0.23 dB | fast_hot | 0.70 dB |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 19.3 | fast_hot | 15.5 |
+| Gain of a 6.85 GHz tone after wake-up, typical | at least 9 dB | 12.82 dB | typical | 12.84 dB |
+| Gain of a 6.85 GHz tone after wake-up | at least 9 dB | 12.77 dB | slow_hot | 12.71 dB |
+| S21, least from 3.1 to 10.6 GHz | at least 9 dB | 12.64 dB | typical | 12.54 dB |
+| S11, greatest in band | at most -8 dB | -11.79 dB | slow_cold | -11.69 dB |
+| S11 at the pad, greatest in band (own row) | at most -10 dB | -11.79 dB | slow_cold | -11.69 dB |
+| NF, greatest in band | at most 5 dB | 3.38 dB | slow_hot | 3.42 dB |
+| Gain flatness (printed) |  | 0.35 dB | fast_hot | 0.23 dB |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 18.3 | fast_hot | 19.3 |
 | \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.50 | fast_hot | 0.50 |
-| S21 at 6.85 GHz after trim, less typical | within 1 dB | 0.16 dB | slow_cold | 0.18 dB |
-| The same over 16 mismatch samples at every corner (own row) | within 1 dB | 0.25 dB | slow_cold | 0.25 dB |
-| S21 at code 5 before trim, less typical (printed) | | -1.02 dB | slow_hot | -1.12 dB |
-| Code picked at typical (own row) | 5 | 5 | typical | |
-| Settling to 2% after enable | at most 500 ns | 299 ns | slow_cold | 298 ns |
-| Sleep supply current | at most 5 uA | 0.075 uA | fast_hot | 0.075 uA |
-| Power, enable on, code 5 | at most 24 mW | 21.7 mW | typical | 21.7 mW |
-| Highest Vce of any HBT | at most 1.5 V | 1.13 V | slow_cold | 1.13 V |
-| Lowest Vce of any HBT while awake, codes 0, 5 and 15 (own row) | at least 0.4 V | 0.417 V | slow_cold | 0.417 V |
-| Q1 current overshoot at wake-up (own row) | at most 100% | 12.3% | fast_hot | 12.7% |
-| Highest HBT base voltage in sleep | at most 0.1 V | 0.030 V | slow_hot | 0.030 V |
-| Highest Vce of any HBT with a -6 dBm tone at 6.85 GHz (own row) | at most 1.5 V | 1.37 V | fast_hot | 1.36 V |
-| Compression of that tone (printed) | | 13.7 dB | slow_cold | 13.8 dB |
-| Peak at the pad with that tone (printed) | | 0.20 V | slow_cold | |
-| Model against the extracted macro, \|S21 difference\| at 6.85 GHz | at most 0.5 dB | 0.060 dB | slow_hot | 0.023 dB |
-| Model's wake-up delay less the transistors', in % of theirs (own row) | 0 to 20% | 10.3% | fast_hot | 10.4% |
+| S21 at 6.85 GHz after trim, less typical | within 1 dB | 0.15 dB | slow_cold | 0.16 dB |
+| The same over 16 mismatch samples at every corner (own row) | within 1 dB | 0.30 dB | fast_hot | 0.25 dB |
+| S21 at code 5 before trim, less typical (printed) |  | -0.98 dB | slow_hot | -1.02 dB |
+| Code picked at typical (own row) | 5 | 5 | typical | 5 |
+| Settling to 2% after enable | at most 500 ns | 294 ns | slow_cold | 299 ns |
+| Sleep supply current | at most 5 uA | 0.071 uA | fast_hot | 0.075 uA |
+| Power, enable on, code 5 | at most 24 mW | 21.6 mW | typical | 21.7 mW |
+| Highest Vce of any HBT | at most 1.5 V | 1.14 V | slow_cold | 1.13 V |
+| Lowest Vce of any HBT while awake, codes 0, 5 and 15 (own row) | at least 0.4 V | 0.418 V | slow_cold | 0.417 V |
+| Q1 current overshoot at wake-up (own row) | at most 100% | 0.6% | slow_hot | 12.3% |
+| Highest HBT base voltage in sleep | at most 0.1 V | 0.029 V | slow_hot | 0.030 V |
+| Highest Vce of any HBT with a -6 dBm tone at 6.85 GHz (own row) | at most 1.5 V | 1.37 V | fast_hot | 1.37 V |
+| Compression of that tone (printed) |  | 13.7 dB | slow_cold | 13.7 dB |
+| Peak at the pad with that tone (printed) |  | 0.22 V | slow_cold | 0.20 V |
+| Model against the extracted macro, \|S21 difference\| at 6.85 GHz | at most 0.5 dB | 0.023 dB | fast_hot | 0.060 dB |
+| Model's wake-up delay less the transistors', in % of theirs (own row) | 0 to 20% | 9.8% | slow_cold | 10.3% |
 | Bias current step between adjacent codes, through the pins (own row) | at least 0.5 LSB | 0.84 LSB | slow_hot | 0.84 LSB |
-| LU.b violations, own script, every drawn leaf | 0 | 0 | | 0 |
-| Wide-line spacing violations, own script | 0 | 0 | | 0 |
-| IIP3, two tones (printed) | | -10.3 dBm | typical | -10.2 dBm |
-| Input P1dB (printed) | | -19.9 dBm | typical | -19.8 dBm |
-| Stretch: S11 at most -10 dB | | -11.69 dB, met | slow_cold | -10.54 dB, met |
-| Stretch: NF at most 4 dB | | 3.42 dB, met | slow_hot | 3.26 dB, met |
+| LU.b violations, own script, every drawn leaf and the core | 0 | 0 |  | 0 |
+| Wide-line spacing violations, own script | 0 | 0 |  | 0 |
+| IIP3, two tones (printed) |  | -10.7 dBm | typical | -10.3 dBm |
+| Input P1dB (printed) |  | -20.2 dBm | typical | -19.9 dBm |
+| Shift of the least S21 with 50 pH in Q1's emitter return, code 5 (printed) |  | -0.64 dB | typical | |
+| Shift of the greatest S11 with the same (printed) |  | -0.05 dB | typical | |
+| Stretch: S11 at most -10 dB | | -11.79 dB, met | slow_cold | -11.69 dB, met |
+| Stretch: NF at most 4 dB | | 3.38 dB, met | slow_hot | 3.42 dB, met |
 
 ### Low band (lowband high, own rows)
 
-| Row | Limit | Worst, at the pad | Where | Before, at the pin |
+| Row | Limit | Worst, drawn core | Where | Before, four leaves drawn |
 |---|---|---|---|---|
-| S21, least from 3.1 to 4.8 GHz | at least 16 dB | 16.68 dB | typical | 16.10 dB |
-| S11, greatest from 3.1 to 4.8 GHz | at most -10 dB | -11.67 dB | slow_cold | -10.04 dB |
-| NF, greatest from 3.1 to 4.8 GHz | at most 3 dB | 2.71 dB | slow_hot | 2.57 dB |
-| Rollett K, least from 0.5 to 20 GHz | above 1 | 16.2 | fast_hot | 13.3 |
+| S21, least from 3.1 to 4.8 GHz | at least 16 dB | 16.54 dB | slow_hot | 16.68 dB |
+| S11, greatest from 3.1 to 4.8 GHz | at most -10 dB | -11.62 dB | slow_cold | -11.67 dB |
+| NF, greatest from 3.1 to 4.8 GHz | at most 3 dB | 2.71 dB | slow_hot | 2.71 dB |
+| Rollett K, least from 0.5 to 20 GHz | above 1 | 17.5 | fast_hot | 16.2 |
 | \|Delta\|, greatest from 0.5 to 20 GHz | below 1 | 0.47 | fast_hot | 0.47 |
-| S21 at 4 GHz after the low band's trim, less its typical value | within 1 dB | 0.15 dB | slow_cold | -0.19 dB |
-| The same over 16 mismatch samples at every corner | within 1 dB | -0.24 dB | slow_cold | -0.22 dB |
-| Code picked at typical | 5 | 5 | typical | |
-| Code picked at slow_hot over 16 samples | at most 13 | 13 | slow_hot | |
-| S11 at 3.1 GHz at each seed's code, 16 samples at every corner (printed) | | -10.73 dB | slow_cold | |
-| Settling to 2% after enable | at most 500 ns | 360 ns | slow_cold | 360 ns |
-| Lowest Vce of any HBT while awake, codes 0, 5 and 15 | at least 0.4 V | 0.416 V | slow_cold | 0.416 V |
-| Highest Vce of any HBT, sleep, wake-up and operation | at most 1.5 V | 1.13 V | slow_hot | 1.13 V |
-| Power, enable on, code 5 | at most 24 mW | 21.7 mW | typical | 21.7 mW |
-| Sleep supply current | at most 5 uA | 0.078 uA | fast_hot | 0.078 uA |
-| Highest HBT base voltage in sleep | at most 0.1 V | 0.029 V | slow_hot | 0.029 V |
-| Highest Vce with a -9.5 dBm tone at 4 GHz | at most 1.5 V | 1.44 V | fast_hot | 1.42 V |
-| Model against the extracted macro, \|S21 difference\| at 4 GHz | at most 0.5 dB | 0.023 dB | fast_hot | 0.011 dB |
-| Model's wake-up delay less the transistors', in % of theirs | 0 to 20% | 9.8% | slow_hot | 10.0% |
-| Gain 200 ns after lowband and trim change together, less the new setting's S21, both directions | within 0.5 dB | -0.082 dB | slow_cold | -0.089 dB |
+| S21 at 4 GHz after the low band's trim, less its typical value | within 1 dB | 0.22 dB | slow_cold | 0.15 dB |
+| The same over 16 mismatch samples at every corner | within 1 dB | -0.28 dB | fast_hot | -0.24 dB |
+| Code picked at typical | 5 | 5 | typical | 5 |
+| Code picked at slow_hot over 16 samples | at most 13 | 13 | slow_hot | 13 |
+| S11 at 3.1 GHz at each seed's code, 16 samples at every corner (printed) |  | -10.80 dB | slow_cold | -10.73 dB |
+| Settling to 2% after enable | at most 500 ns | 341 ns | slow_cold | 360 ns |
+| Lowest Vce of any HBT while awake, codes 0, 5 and 15 | at least 0.4 V | 0.417 V | slow_cold | 0.416 V |
+| Highest Vce of any HBT, sleep, wake-up and operation | at most 1.5 V | 1.14 V | slow_hot | 1.13 V |
+| Power, enable on, code 5 | at most 24 mW | 21.6 mW | typical | 21.7 mW |
+| Sleep supply current | at most 5 uA | 0.073 uA | fast_hot | 0.078 uA |
+| Highest HBT base voltage in sleep | at most 0.1 V | 0.028 V | slow_hot | 0.029 V |
+| Highest Vce with a -9.5 dBm tone at 4 GHz | at most 1.5 V | 1.43 V | fast_hot | 1.44 V |
+| Model against the extracted macro, \|S21 difference\| at 4 GHz | at most 0.5 dB | 0.056 dB | fast_hot | 0.023 dB |
+| Model's wake-up delay less the transistors', in % of theirs | 0 to 20% | 9.9% | slow_cold | 9.8% |
+| Gain 200 ns after lowband and trim change together, less the new setting's S21, both directions | within 0.5 dB | -0.087 dB | slow_cold | -0.082 dB |
 | Highest Vce of any HBT during that change | at most 1.5 V | 1.06 V | slow_cold | 1.06 V |
-| Flatness from 3.1 to 4.8 GHz (printed) | | 0.15 dB | slow_cold | 0.63 dB |
-| S21 at 6.85 GHz (printed) | | 16.63 dB | fast_hot | 15.48 dB |
-| S21 at 10.6 GHz (printed) | | 15.70 dB | slow_hot | 14.40 dB |
-| Error that one code for both settings would leave at 4 GHz (printed) | | -0.96 dB | slow_hot | -0.70 dB |
-| Compression at -9.5 dBm (printed) | | 13.7 dB | slow_cold | 13.3 dB |
-| IIP3, two tones at 4.00 and 4.05 GHz (printed) | | -13.3 dBm | typical | -13.0 dBm |
+| Flatness from 3.1 to 4.8 GHz (printed) |  | 0.17 dB | slow_cold | 0.15 dB |
+| S21 at 6.85 GHz (printed) |  | 16.53 dB | fast_hot | 16.63 dB |
+| S21 at 10.6 GHz (printed) |  | 15.53 dB | slow_hot | 15.70 dB |
+| Error that one code for both settings would leave at 4 GHz (printed) |  | -0.85 dB | slow_hot | -0.96 dB |
+| Compression at -9.5 dBm (printed) |  | 13.7 dB | slow_cold | 13.7 dB |
+| IIP3, two tones at 4.00 and 4.05 GHz (printed) |  | -13.5 dBm | typical | -13.3 dBm |
+| Shift of the least S21 with 50 pH in Q1's emitter return, code 5 (printed) |  | -0.16 dB | typical | |
+| Shift of the greatest S11 with the same (printed) |  | -0.21 dB | typical | |
 
-The trim procedure picks these codes in the full band (6.85 GHz, target 12.86 dB) and the low band (4 GHz, target 16.75 dB), each target being S21 at typical and code 5 at the pad:
+The trim procedure picks these codes in the full band (6.85 GHz, target 12.84 dB, S21 at typical and code 5 at the pad) and the low band (4 GHz, target 16.58 dB, 0.07 dB under typical's 16.65 dB at code 5, so that the weakest seed at slow_hot keeps two codes of range):
 
 | Corner | Full band | Low band | Full band over 16 samples | Low band over 16 samples |
 |---|---|---|---|---|
-| typical | 5 | 5 | 4 to 6 | 4 to 6 |
-| slow_cold | 5 | 5 | 4 to 6 | 4 to 6 |
-| fast_hot | 6 | 6 | 5 to 7 | 5 to 7 |
-| slow_hot | 7 | 12 | 6 to 8 | 9 to 13 |
+| typical | 5 | 5 | 2 to 6 | 2 to 6 |
+| slow_cold | 5 | 5 | 2 to 6 | 2 to 6 |
+| fast_hot | 6 | 6 | 3 to 7 | 2 to 7 |
+| slow_hot | 7 | 11 | 4 to 9 | 7 to 13 |
 
-Before trim, S21 at code 5 spreads from 12.39 to 13.37 dB over the samples at typical in the full band, and from 16.32 to 17.22 dB at 4 GHz in the low band. With one code for both settings, the low band would sit 0.69 to 0.97 dB under its target at slow_hot over the samples, which is why the tester records two codes. With iref 25% low or high, the trim still trims in both settings at every corner (printed rows, error -0.66 to +0.20 dB, codes 3 to 15), which is the reference tolerance that the datasheet states.
+Before trim, S21 at code 5 spreads from 12.15 to 14.41 dB over the samples at typical in the full band, and from 16.03 to 18.01 dB at 4 GHz in the low band, wider than with four leaves drawn (12.39 to 13.37 dB); the trim brings every sample within 0.30 dB of its target. With one code for both settings, the low band would sit 0.85 dB under its typical value at slow_hot, which is why the tester records two codes. With iref 25% low or high, the trim still trims in both settings at every corner (printed rows, error -0.54 to +0.27 dB, codes 3 to 15), which is the reference tolerance that the datasheet states.
 
-The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb at 1.03 kohm (1.23 kohm with its switch at typical). The Rf switch's well is tied to vcc_rf, so the open switch no longer couples the collector to Rfb, which gave the low band 0.5 to 0.9 dB more gain and a flat response. The margins at the pad are 1.69 dB on the full band's S11 (own -10 dB row), 1.67 dB on the low band's S11 and 0.68 dB on the low band's S21. The model's S21 comes from block runs at each corner (bench/model.tcl), which see the same pad and pair, never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.37 V and 1.44 V there at fast_hot. CI's planted faults are a sleep-sequencing slip (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers (caught by the bias step row of the model bench), switch gates driven in the wrong phase (caught by the low band's S21 row) and the ESD pair joined on the core's side of Lin (caught by the full band's own S11 row at the pad, -8.93 dB at slow_hot).
+The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb at 1.03 kohm (1.23 kohm with its switch at typical). The margins at the pad on the drawn core are 1.79 dB on the full band's S11 (own -10 dB row), 1.62 dB on the low band's S11 and 0.54 dB on the low band's S21. The model's S21 comes from block runs at each corner (bench/model.tcl), which see the same pad and pair and the route capacitance between leaves from the core's extraction (bench/route_loads.spice), never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.37 V and 1.43 V there at fast_hot. CI's planted faults are a sleep-sequencing slip in the core's schematic and its drawn route (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers and switch gates driven in the wrong phase, both in the sleep leaf's schematic and its drawing (caught by the bias step row of the model bench and by the low band's S21 row), and the ESD pair joined on the core's side of Lin, which the drawn core no longer fails (-11.35 dB at slow_hot in its fault run, against the -10 dB row) and which stands in signoff/pending as a listed miss. The crossings record (doc/crossings.rst) was made before the core was drawn and has not been rerun on it.
 
-## Drawn leaves
+## Layout
 
-`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/LEAF.gds. Each drawn leaf has a configuration of its own (signoff/LEAF.toml) with zero DRC errors, an LVS match and one row on that block alone. The figures are from the `make signoff` run of 24 December 2026, 17:42 UTC (commit 9d2f146), where each ended SIGNOFF PASS. jaslna_gain was redrawn with the new Rfa and Rfb and its switch's well tie as a vcc_rf pin.
+`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/CELL.gds for each leaf and for jaslna_core, which places the eight leaves and joins them with straight straps on Metal3 to TopMetal2, with no router. The signal runs along the bottom row from gin at the left edge to rfout at the right edge, the collector strap is 32 um to the load and 68 um to the follower, vcc_rf runs as a TopMetal2 rail under the decoupling, vss along the left, bottom and right edges and vcc along the top. `make lef` writes the core's LEF abstract to build/lef/jaslna_core.lef, and xschem/jaslna_core.sym is its symbol, with pins in the subcircuit's port order. Each drawn cell has a configuration of its own (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on that cell alone; the core's also checks its LEF. The figures are from `signoff run` on each configuration on 25 December 2026 between 00:28 and 00:40 UTC on the design of commit e47c958.
 
-| Leaf | Area | Extracted wiring | Row | Limit | Worst |
+| Cell | Area | Extracted wiring | Row | Limit | Worst |
 |---|---|---|---|---|---|
-| jaslna_gain | 17385 um2 | 163 fF | S21 into a bench load at 6.85 GHz, no trim | at least 10.9 dB | 13.65 dB, slow_hot |
+| jaslna_core | 185088 um2 | 3158 fF | S21 at 6.85 GHz with lumped Lin and Lp, code 5, no trim | at least 9 dB | 11.94 dB, slow_hot |
+| jaslna_gain | 17005 um2 | 163 fF | S21 into a bench load at 6.85 GHz, no trim | at least 10.9 dB | 13.65 dB, slow_hot |
+| jaslna_load | 932 um2 | 60 fF | full band's DC resistance | 27 to 37 ohm | 28.7 ohm, fast_hot |
+| jaslna_buffer | 10482 um2 | 142 fF | gain from col to out at 6.85 GHz | at least -1.9 dB | -2.83 dB, slow_hot, missed (signoff/pending) |
 | jaslna_dac | 2107 um2 | 216 fF | smallest code step, 16 samples | at least 0.5 of Inom/8 | 0.85, slow_hot |
 | jaslna_bias | 9414 um2 | 321 fF | mirror ratio error, 16 samples | at most 3% | 1.54%, slow_cold |
+| jaslna_sleep | 4301 um2 | 111 fF | pd to clamp_base delay | 10 to 100 ns | 24.9 ns, fast_hot |
+| jaslna_supply | 18880 um2 | 1674 fF | header drop at 16 mA | at most 50 mV | 33.7 mV, slow_hot |
 | jaslna_decap | 45351 um2 | 65 fF | capacitance | at least 45 pF | 46.5 pF, fast_hot |
 
-![jaslna_gain](doc/layout_gain.png)
-![jaslna_dac](doc/layout_dac.png)
-![jaslna_bias](doc/layout_bias.png)
-![jaslna_decap](doc/layout_decap.png)
+Of the core's 3158 fF, the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves. The follower's row is missed after three recorded attempts (signoff/attempts/buffer_gain-1.txt to -3.txt), so signoff/jaslna_buffer.toml ends SIGNOFF OPEN; every other configuration ends SIGNOFF PASS.
 
-The pictures are drawn from the GDS by layout/plot_layout.py (`make plots`).
+![jaslna_core](doc/layout_core.png)
+
+The leaves' pictures are doc/layout_CELL.png, drawn from the GDS by layout/plot_layout.py (`make plots`).
 
 ## Use
 
@@ -142,7 +150,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test
 
-`make test` runs the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks of the measurement code, the rule script and the plot script, and the model's Icarus testbench (`make model`). It then draws the layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make test` draws the layout and the core's LEF abstract, then runs side by side the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks (measurement code, rule script, plot script, route loads, the core's xschem symbol), the model's Icarus testbench (`make model`) and `signoff run` on each configuration in signoff/. It prints every log whole once all have ended, then signoff/pending.
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
@@ -150,7 +158,7 @@ After a whole run, `make datasheet-plots` draws the datasheet's plots from build
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, Icarus Verilog 13 for the model, tclsh 8.6 and Python 3 with scikit-rf, matplotlib and pytest.
+The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, Magic and Netgen (which signoff runs), xschem for the symbol's test, Icarus Verilog 13 for the model, tclsh 8.6 and Python 3 with scikit-rf, matplotlib and pytest.
 
 ## Ports
 
@@ -165,17 +173,20 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | trim[3:0] | input | bias trim code, binary, 5 is nominal; the bias is Inom (3 + code) / 8 |
 | lowband | input | high selects the gain setting for the 3.1 to 4.8 GHz group, low the full band; the chip applies the low band's own trim code with it |
 
+These are the pins of the macro with its application circuit (spice/jaslna.spice). The drawn core, jaslna_core, has gin in place of rfin, and tap and vcc_rf for the lumped Lp; the datasheet's Hard macro section gives each pin's metal and place on the core's edge.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the top level jaslna.spice; spice/dac_units.py types out the DAC's unit array and holds its placement |
-| bench/ | ngspice decks (wake, iip3 and one for each drawn leaf), Tcl command testbenches (function, rf, trim, overdrive, model, switch) and the tcltest cases of their measurements |
+| bench/ | ngspice decks (wake, iip3, the core's S21 and one for each leaf), Tcl command testbenches (function, rf, trim, overdrive, model, switch, emitter), the route loads between leaves for the model's block runs (bench/route_loads.spice, written by layout/route_loads.py) and the tcltest cases of their measurements |
 | model/ | the real-number SystemVerilog model, its Icarus testbench and probe, and the parameter files of the four corners |
-| layout/ | the KLayout script that draws the core, the own rule script (LU.b and wide-line spacing) and the plot script |
+| layout/ | the KLayout script that draws every leaf and the core, the LEF writer, the route-load writer, the own rule script (LU.b and wide-line spacing) and the plot script |
+| xschem/ | the hand-written symbol of jaslna_core |
 | trim/ | the production trim procedure and its tcltest suite |
 | measure/ | S-parameter, stability and noise-figure measurement code, and the composition of the model's parameters from block two-ports |
-| signoff/ | the configurations, the locked limits (copies), the pending list, and in attempts/ the records of three attempts at the low band's lowest Vce before the cascode bias was changed |
+| signoff/ | the configurations, the locked limits (copies), the pending list, and in attempts/ the records of three attempts at the low band's lowest Vce before the cascode bias was changed and three at the follower's own gain row |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | pytest checks, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet with its plots and plot script, design review table, design failure notes, crossings record and layout pictures |

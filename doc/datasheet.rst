@@ -601,7 +601,7 @@ The signal runs along the bottom row, from gin at the left edge through the gain
 
 `make lef` writes the macro's LEF abstract to build/lef/jaslna_core.lef from the GDS (layout/write_lef.py): its size, each pin on its metal, and obstructions over every metal's extent less the pins. signoff/jaslna_core.toml checks the abstract against the layout. The xschem symbol xschem/jaslna_core.sym has its pins in the subcircuit's port order, which tests/test_core_symbol.py checks by netlisting a small schematic in batch.
 
-The macro's extraction is capacitance only. Its wiring capacitance is 3158 fF, of which the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves (`signoff run` of signoff/jaslna_core.toml and of each leaf's configuration, 25 December, 00:28 to 00:40 UTC, on the design of commit e47c958). The route capacitance on each net between leaves, from the core's extraction, is in bench/route_loads.spice, which the model's block runs read: 8.0 fF on the collector, 4.8 fF on gin and 12.6 fF on tap.
+The macro's extraction is capacitance only. Its wiring capacitance is 3158 fF, of which the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves (`signoff run` of signoff/jaslna_core.toml on 25 December, 00:28 UTC, and of each leaf's configuration between 24 December, 22:47 UTC and that time, each on the drawing that the cell has at commit e47c958). The route capacitance on each net between leaves, from the core's extraction, is in bench/route_loads.spice, which the model's block runs read: 8.0 fF on the collector, 4.8 fF on gin and 12.6 fF on tap.
 
 Magic extracts no inductance, so the returns that carry RF current are short and wide, and their drawn lengths are:
 

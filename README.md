@@ -118,7 +118,7 @@ The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb
 
 ## Layout
 
-`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/CELL.gds for each leaf and for jaslna_core, which places the eight leaves and joins them with straight straps on Metal3 to TopMetal2, with no router. The signal runs along the bottom row from gin at the left edge to rfout at the right edge, the collector strap is 32 um to the load and 68 um to the follower, vcc_rf runs as a TopMetal2 rail under the decoupling, vss along the left, bottom and right edges and vcc along the top. `make lef` writes the core's LEF abstract to build/lef/jaslna_core.lef, and xschem/jaslna_core.sym is its symbol, with pins in the subcircuit's port order. Each drawn cell has a configuration of its own (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on that cell alone; the core's also checks its LEF. The figures are from `signoff run` on each configuration on 25 December 2026 between 00:28 and 00:40 UTC on the design of commit e47c958.
+`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/CELL.gds for each leaf and for jaslna_core, which places the eight leaves and joins them with straight straps on Metal3 to TopMetal2, with no router. The signal runs along the bottom row from gin at the left edge to rfout at the right edge, the collector strap is 32 um to the load and 68 um to the follower, vcc_rf runs as a TopMetal2 rail under the decoupling, vss along the left, bottom and right edges and vcc along the top. `make lef` writes the core's LEF abstract to build/lef/jaslna_core.lef, and xschem/jaslna_core.sym is its symbol, with pins in the subcircuit's port order. Each drawn cell has a configuration of its own (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on that cell alone; the core's also checks its LEF. The figures are from `signoff run` on each configuration between 24 December 2026, 22:47 UTC and 25 December, 00:28 UTC, each on the drawing that the cell has at commit e47c958; CI repeats them on every landing.
 
 | Cell | Area | Extracted wiring | Row | Limit | Worst |
 |---|---|---|---|---|---|

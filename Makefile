@@ -66,15 +66,9 @@ $(CROSSING_RUNS): crossing-%: layout
 	    --corner $(firstword $(subst -, ,$*)) --out build/crossings/$* > build/crossings/$*.txt
 
 # TESTS, as CI runs them: the unit tests and the model's testbench run beside the signoff
-# configurations, and every log is printed whole once all have ended
+# configurations
 test: layout lef
-	@mkdir -p build/ci && rm -f build/ci/*.log
-	@status=0; \
-	$(MAKE) -k $(if $(filter -j% --jobserver%,$(MAKEFLAGS)),,-j$(JOBS)) ci-unit ci-model $(CONFIG_RUNS) > /dev/null 2>&1 || status=1; \
-	for log in unit model $(patsubst signoff-%,%,$(CONFIG_RUNS)); do \
-	    echo "== $$log"; \
-	    cat build/ci/$$log.log || status=1; \
-	done; \
+	@$(call logged,ci-unit ci-model $(CONFIG_RUNS)); \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
@@ -94,17 +88,21 @@ unit:
 model:
 	$(MAKE) -f model/Makefile
 
-# SIGNOFF, every configuration side by side, JOBS at a time; each log is printed whole once all
-# have ended, and any configuration that does not pass fails the target
+# SIGNOFF, every configuration side by side
 signoff: layout lef
-	@mkdir -p build/ci && rm -f build/ci/*.log
-	@status=0; \
-	$(MAKE) -k $(if $(filter -j% --jobserver%,$(MAKEFLAGS)),,-j$(JOBS)) $(CONFIG_RUNS) > /dev/null 2>&1 || status=1; \
-	for config in $(CONFIGS); do \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    cat build/ci/$$(basename $$config .toml).log || status=1; \
-	done; \
-	exit $$status
+	@$(call logged,$(CONFIG_RUNS)); exit $$status
+
+# Runs the given targets, JOBS at a time, each into build/ci/NAME.log (signoff-NAME and ci-NAME
+# write NAME.log), and prints every log whole once all have ended; status is 1 if any failed.
+define logged
+mkdir -p build/ci && rm -f build/ci/*.log; \
+status=0; \
+$(MAKE) -k $(if $(filter -j% --jobserver%,$(MAKEFLAGS)),,-j$(JOBS)) $(1) > /dev/null 2>&1 || status=1; \
+for log in $(patsubst ci-%,%,$(patsubst signoff-%,%,$(1))); do \
+    echo "== $$log"; \
+    cat build/ci/$$log.log || status=1; \
+done
+endef
 
 $(CONFIG_RUNS): signoff-%:
 	$(SIGNOFF) run signoff/$*.toml > build/ci/$*.log 2>&1

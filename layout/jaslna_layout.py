@@ -1614,9 +1614,8 @@ def landing(core, check, leaf, port, top, near=None, side=None):
     spots = [pya.DBox(x, y, x + width, y + height)
              for x in spans(pad.left, pad.right, width) for y in spans(pad.bottom, pad.top, height)]
     spots.sort(key=lambda box: abs(box.center().x - target[0]) + abs(box.center().y - target[1]))
-    # A small pad, such as a gate bar with its contact pads, is covered whole, so that the stack
-    # leaves no notch against the pad's own edges.
-    # A gate bar over its contact pads is taken along its whole top, which carries the bar.
+    # A small pad is tried whole first, then along its top, which carries a gate bar over its
+    # contact pads, so that the stack leaves no notch against the pad's own edges.
     if pad.width() * pad.height() < 4.0 and high < METALS.index("TopMetal1"):
         whole = pad.enlarged(max(0.0, (0.4 - pad.width()) / 2), max(0.0, (0.4 - pad.height()) / 2))
         bar = pya.DBox(whole.left, pad.top - VIA_PAD, whole.right, pad.top - VIA_PAD + 0.4)
@@ -1646,6 +1645,11 @@ def wire(core, check, net, points, allowed=(), width=WIRE):
         check.clear(metal, box, net, allowed)
     for x, y in points[1:-1]:
         via(core, "Metal3", "Metal4", x, y)
+
+
+def drop(core, bottom, x, y):
+    """A 2.2 um stack from a line's metal up to a TopMetal2 rail, centred at (x, y)."""
+    return via_stack(core, bottom, "TopMetal2", x - 1.1, y - 1.1, x + 1.1, y + 1.1)
 
 
 def pin(core, metal, box, name):
@@ -1734,8 +1738,7 @@ def draw_core(cell):
     well = landing(cell, check, gain, "vcc_rf", "Metal4")
     wire(cell, check, "vcc_rf", [(well.center().x, well.center().y),
                                  (well.center().x, rail + 3.0)])
-    via_stack(cell, "Metal4", "TopMetal2", well.center().x - 1.1, rail + 2.0,
-              well.center().x + 1.1, rail + 4.2)
+    drop(cell, "Metal4", well.center().x, rail + 3.1)
 
     # VSS, TopMetal2 along the left, bottom and right edges, onto every leaf's ring
     pin(cell, "TopMetal2", pya.DBox(0.0, 0.0, strap_width, height), "vss")
@@ -1752,7 +1755,6 @@ def draw_core(cell):
     _, follower_vss, _ = buffer.pad("vss")
     for x in (follower_vss.left + 10.0, follower_vss.right - 40.0):
         strap(cell, "TopMetal2", x, strap_width - 1.0, x + 28.0, follower_vss.bottom + 5.0)
-    _, tap_pad, _ = load.pad("tap")
     ring = load.box
     x = (load.pad("col")[1].right + tap_pad.left) / 2
     box = pya.DBox(x - 1.1, ring.bottom, x + 1.1, ring.bottom + 2.2)
@@ -1847,7 +1849,7 @@ def draw_core(cell):
     _, rail_pad, _ = sleep.pad("vcc_rf")
     start = lift(sleep, "vcc_rf", near=(rail_pad.center().x, rail_pad.bottom))
     wire(cell, check, "vcc_rf", [start, (start[0], rail + 3.0)], pads((sleep, "vcc_rf")))
-    via_stack(cell, "Metal4", "TopMetal2", start[0] - 1.1, rail + 2.0, start[0] + 1.1, rail + 4.2)
+    drop(cell, "Metal4", start[0], rail + 3.1)
 
     # between the bias leaf and the DAC, and from the sleep leaf to both
     gap = iter([bias.box.top + 0.9 * (index + 1) for index in range(6)])
@@ -1889,17 +1891,16 @@ def draw_core(cell):
     # the header's vss, left to the vss strap over the top of the sleep leaf
     start = lift(supply, "vss")
     wire(cell, check, "vss", [start, (strap_width / 2, start[1])], pads((supply, "vss")))
-    via_stack(cell, "Metal3", "TopMetal2", strap_width / 2 - 1.1, start[1] - 1.1,
-              strap_width / 2 + 1.1, start[1] + 1.1)
+    drop(cell, "Metal3", strap_width / 2, start[1])
 
     # VCC of the bias and sleep leaves, and the control pins at the top edge
     _, rail_line, _ = bias.pad("vcc")
     start = lift(bias, "vcc", near=(sleep.pad("rl_gate")[1].left - 1.0, rail_line.center().y))
     wire(cell, check, "vcc", [start, (start[0], top + 3.0)], pads((bias, "vcc")))
-    via_stack(cell, "Metal4", "TopMetal2", start[0] - 1.1, top + 2.0, start[0] + 1.1, top + 4.2)
+    drop(cell, "Metal4", start[0], top + 3.1)
     start = lift(sleep, "vcc")
     wire(cell, check, "vcc", [start, (start[0], top + 3.0)], pads((sleep, "vcc")))
-    via_stack(cell, "Metal4", "TopMetal2", start[0] - 1.1, top + 2.0, start[0] + 1.1, top + 4.2)
+    drop(cell, "Metal4", start[0], top + 3.1)
     for net in ("pd", "lowband", "trim3", "trim2", "trim1", "trim0", "iref"):
         _, box, _ = sleep.pad(net)
         start = lift(sleep, net, near=(box.center().x, box.top))

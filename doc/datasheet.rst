@@ -603,7 +603,7 @@ The signal runs along the bottom row, from gin at the left edge through the gain
 
 The macro's extraction is capacitance only. Its wiring capacitance is 3158 fF, of which the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves (`signoff run` of signoff/jaslna_core.toml on 25 December, 00:28 UTC, and of each leaf's configuration between 24 December, 22:47 UTC and that time, each on the drawing that the cell has at commit e47c958). The route capacitance on each net between leaves, from the core's extraction, is in bench/route_loads.spice, which the model's block runs read: 8.0 fF on the collector, 4.8 fF on gin and 12.6 fF on tap.
 
-Magic extracts no inductance, so the returns that carry RF current are short and wide, and their drawn lengths are:
+Magic extracts no inductance, so the returns that carry RF current are short and wide. Their drawn lengths, as layout/jaslna_layout.py prints them when it draws the core, are:
 
 .. list-table::
    :header-rows: 1

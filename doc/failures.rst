@@ -129,7 +129,7 @@ Header fingers in every transient
 
 - Failed: the wake bench at typical took 6.5 minutes on the core extracted flat, against 2.3 minutes with four leaves extracted, which puts CI well past its 30 minutes.
 - Cause: the header was drawn as 300 fingers of 20 um, and Magic extracts each finger as its own hv PMOS, so every time step evaluated 300 PSP devices for one switch. A wake deck (five cases to 800 ns) took 191 s with the 300 fingers and 82 s with them merged into one device by hand.
-- Fix: the header is drawn as 60 fingers of 100 um, with the same W and L.
+- Fix: the header is drawn as 30 fingers of 200 um, with the same W and L (60 fingers of 100 um first). The wake deck at typical then took 2.9 minutes. The wake, function and switch transients also limit their step to 2 ns or 1 ns outside the tone, not 0.5 ns or 40 ps throughout: at slow_cold the wake figures moved by 0.3 ns and 1% at most, and the function bench's gain was the same to five digits.
 
 Emitter-return bench lost the transistors' size
 -----------------------------------------------

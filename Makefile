@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,cros
 LEAF ?=
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-.PHONY: typical typical-benches test ci-unit ci-model unit model signoff $(CONFIG_RUNS) pending layout lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
+.PHONY: typical typical-benches test ci-unit ci-model unit model signoff $(CONFIG_RUNS) pending layout layout-diff lef route-loads emitter-return plots datasheet-plots model-params crossings $(addprefix typical-,$(BENCHES)) $(CROSSING_RUNS)
 
 # MAIN JOB, every bench at the typical corner, in both gain settings where it has low-band rows
 # The benches are independent, so they run side by side, JOBS at a time unless make is given its own -j.
@@ -26,6 +26,11 @@ $(addprefix typical-,$(BENCHES)): typical-%: layout
 # LAYOUT, every drawn leaf and the core into build/gds (LEAF=jaslna_gain draws one)
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/jaslna_layout.py -rd out=build/gds -rd leaf=$(LEAF)
+
+# LAYOUT DIFF, every layer of every cell XORed against the drawing of REF (make layout-diff REF=commit)
+layout-diff: layout
+	@test -n "$(REF)" || { echo "layout-diff: give the reference as REF=commit"; exit 1; }
+	$(PYTHON) layout/layout_diff.py --ref $(REF) build/gds
 
 # LEF abstract of the core, written from its GDS
 lef: layout

@@ -547,11 +547,11 @@ To use the model, compile model/jaslna.sv with the chip's testbench and give it 
 Hard macro
 ----------
 
-jaslna_core is the drawn macro that a chip places. It holds the eight leaves, joined by straight straps with no router: bias and control lines on Metal3 (across) and Metal4 (up and down), the collector on TopMetal2, and the rails on TopMetal1 and TopMetal2. It is 476.5 um by 388.4 um (185088 um2), drawn by layout/jaslna_layout.py (`make layout`). Its subcircuit is spice/jaslna_core.spice, and the application's top level, spice/jaslna.spice, adds the pad, the ESD pair, Lin and Lp around it.
+jaslna_core is the drawn macro that a chip places. It holds the eight leaves, joined by straight straps with no router: bias and control lines on Metal3 (across) and Metal4 (up and down), the collector on TopMetal2, and the rails on TopMetal1 and TopMetal2. It is 476.5 um by 388.4 um (185088 um2), drawn by layout/jaslna_core.py (`make layout`), and each leaf by the layout file of its own name. Its subcircuit is spice/jaslna_core.spice, and the application's top level, spice/jaslna.spice, adds the pad, the ESD pair, Lin and Lp around it.
 
 .. figure:: layout_core.png
 
-   jaslna_core, from the GDS that layout/jaslna_layout.py writes (`make plots`).
+   jaslna_core, from the GDS that `make layout` writes (`make plots`).
 
 The signal runs along the bottom row, from gin at the left edge through the gain stage, the load and the follower to rfout at the right edge. The gain stage's cascode decoupling stands over its array, so its collector bus ends at the leaf's edge, and the collector strap is 32 um long to the load and 68 um to the follower. vcc_rf runs as a 14 um TopMetal2 rail above the signal row, under the decoupling, and the header lies beyond the decoupling. vss runs as a 14 um TopMetal2 strap along the left, bottom and right edges, and vcc along the top edge. The bias mirror, the trim DAC and the sleep logic lie in a column at the left, beyond the rail, and their lines reach the signal row through a channel under the rail. Every pin is labelled on its metal at the macro's edge.
 
@@ -603,7 +603,7 @@ The signal runs along the bottom row, from gin at the left edge through the gain
 
 The macro's extraction is capacitance only. Its wiring capacitance is 3158 fF, of which the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves (`signoff run` of signoff/jaslna_core.toml on 25 December, 00:28 UTC, and of each leaf's configuration between 24 December, 22:47 UTC and that time, each on the drawing that the cell has at commit e47c958). The route capacitance on each net between leaves, from the core's extraction, is in bench/route_loads.spice, which the model's block runs read: 8.0 fF on the collector, 4.8 fF on gin and 12.6 fF on tap.
 
-Magic extracts no inductance, so the returns that carry RF current are short and wide. Their drawn lengths, as layout/jaslna_layout.py prints them when it draws the core, are:
+Magic extracts no inductance, so the returns that carry RF current are short and wide. Their drawn lengths, as layout/jaslna_core.py prints them when it draws the core, are:
 
 .. list-table::
    :header-rows: 1
@@ -644,7 +644,7 @@ The plots are drawn by doc/plot_datasheet.py (`make datasheet-plots`) from the o
 
    Wake-up at typical and code 5, extracted: the vcc supply current and Q1's collector current after pd falls at 100 ns.
 
-The drawn leaves, from the GDS that layout/jaslna_layout.py writes (`make plots`), with their areas from their own configurations:
+The drawn leaves, from the GDS that `make layout` writes (`make plots`), with their areas from their own configurations:
 
 .. figure:: layout_gain.png
 

@@ -161,6 +161,7 @@ Follower's own gain row
 - Failed: the drawn follower gives -2.35 dB at typical and -2.83 dB at slow_hot from col to out at 6.85 GHz into 50 ohm and 150 fF, against its -1.9 dB share of the gain budget (`signoff run signoff/jaslna_buffer.toml`).
 - Cause: Q3's 16 emitters at 2.9 mA leave about 9 to 12 ohm of 1/gm against the 50 ohm load, the sink runs at about 1 to 16.5 of the bias block's reference where 1 to 20 was meant, and the capacitors' bottom plates add about 0.1 dB.
 - Fix: none kept. A larger follower on 4.05 mA met the row on the schematic but missed it on its drawn layout at slow_hot by 0.026 dB, and it costs 2.1 mW of the 24 mW power limit and slows the follower's bias network fivefold. The row stands in signoff/pending with the attempts' records. The macro's own S21 rows hold with the drawn follower, since the gain stage gives more than its own row asks.
+- Out of reach: the row is given out_of_reach in signoff/jaslna_buffer.toml with the three records (signoff/attempts/buffer_gain-1.txt to -3.txt), so it stays printed as unmet. The records bound it from three sides. Current alone leaves slow_hot 0.38 dB short on the schematic (attempt 2), because the follower's 1/gm at 85 C is only part of the loss and the 4 pF Cc against the base network's capacitance sets the rest. Enlarging Q3, Q4, Cc and Cout together (attempt 1) reaches -1.926 dB at slow_hot on the drawn leaf, 0.026 dB short, and already spends 2.1 mW of the 2.3 mW left under the 24 mW power limit, so no further current is there to buy the last 0.03 dB. The last loss on the drawn leaf is Cc's 62.8 fF of bottom plate on the base network, and turning Cc to move it (attempt 3) puts about 63 fF on the collector, where the gain stage's S21 and S11 at 10.6 GHz would pay for it (not simulated in the macro). Within the power limit, the row is therefore not met without taking from the macro's own rows, which hold today with the drawn follower.
 
 ESD-pair fault no longer failed
 -------------------------------

@@ -118,7 +118,7 @@ The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb
 
 ## Layout
 
-`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/CELL.gds for each leaf and for jaslna_core, which places the eight leaves and joins them with straight straps on Metal3 to TopMetal2, with no router. The signal runs along the bottom row from gin at the left edge to rfout at the right edge, the collector strap is 32 um to the load and 68 um to the follower, vcc_rf runs as a TopMetal2 rail under the decoupling, vss along the left, bottom and right edges and vcc along the top. `make lef` writes the core's LEF abstract to build/lef/jaslna_core.lef, and xschem/jaslna_core.sym is its symbol, with pins in the subcircuit's port order. Each drawn cell has a configuration of its own (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on that cell alone; the core's also checks its LEF. The figures are from `signoff run` on each configuration between 24 December 2026, 22:47 UTC and 25 December, 00:28 UTC, each on the drawing that the cell has at commit e47c958; CI repeats them on every landing.
+`make layout` runs layout/jaslna_layout.py in KLayout and writes build/gds/CELL.gds for each leaf and for jaslna_core (`make layout LEAF=jaslna_gain` draws one). Each cell is drawn by the file of its own name beside its netlist (layout/jaslna_buffer.py draws spice/jaslna_buffer.spice), over layout/drawing.py, which holds the layers, vias, substrate ties, straps and the kit's device call that they share. jaslna_core places the eight leaves and joins them with straight straps on Metal3 to TopMetal2, with no router. The signal runs along the bottom row from gin at the left edge to rfout at the right edge, the collector strap is 32 um to the load and 68 um to the follower, vcc_rf runs as a TopMetal2 rail under the decoupling, vss along the left, bottom and right edges and vcc along the top. `make lef` writes the core's LEF abstract to build/lef/jaslna_core.lef, and xschem/jaslna_core.sym is its symbol, with pins in the subcircuit's port order. `make layout-diff REF=commit` draws that commit's layout in a temporary worktree and XORs every layer of every cell against the current build, printing the differing shapes and labels per cell and layer. It fails on any difference, on a cell found in one build only and on a shape it cannot read, so a redraw states what it changed. The split of the script into these files changed no shape: against commit e47c958 every one of the 279 cell layers gives 0 differences. Each drawn cell has a configuration of its own (signoff/CELL.toml) with zero DRC errors, an LVS match and one row on that cell alone; the core's also checks its LEF. The figures are from `signoff run` on each configuration between 24 December 2026, 22:47 UTC and 25 December, 00:28 UTC, each on the drawing that the cell has at commit e47c958; CI repeats them on every landing.
 
 | Cell | Area | Extracted wiring | Row | Limit | Worst |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb
 | jaslna_supply | 18880 um2 | 1674 fF | header drop at 16 mA | at most 50 mV | 33.7 mV, slow_hot |
 | jaslna_decap | 45351 um2 | 65 fF | capacitance | at least 45 pF | 46.5 pF, fast_hot |
 
-Of the core's 3158 fF, the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves. The follower's row is missed after three recorded attempts (signoff/attempts/buffer_gain-1.txt to -3.txt), so signoff/jaslna_buffer.toml ends SIGNOFF OPEN; every other configuration ends SIGNOFF PASS.
+Of the core's 3158 fF, the eight leaves' own extractions hold 2752 fF, so about 406 fF is in the routes between leaves. The follower's row is missed after three recorded attempts (signoff/attempts/buffer_gain-1.txt to -3.txt) and is given out of reach with those records (doc/failures.rst says why), so signoff/jaslna_buffer.toml ends SIGNOFF OPEN with the row printed as unmet; every other configuration ends SIGNOFF PASS.
 
 ![jaslna_core](doc/layout_core.png)
 
@@ -182,7 +182,7 @@ These are the pins of the macro with its application circuit (spice/jaslna.spice
 | spice/ | one hand-written subcircuit a file, and the top level jaslna.spice; spice/dac_units.py types out the DAC's unit array and holds its placement |
 | bench/ | ngspice decks (wake, iip3, the core's S21 and one for each leaf), Tcl command testbenches (function, rf, trim, overdrive, model, switch, emitter), the route loads between leaves for the model's block runs (bench/route_loads.spice, written by layout/route_loads.py) and the tcltest cases of their measurements |
 | model/ | the real-number SystemVerilog model, its Icarus testbench and probe, and the parameter files of the four corners |
-| layout/ | the KLayout script that draws every leaf and the core, the LEF writer, the route-load writer, the own rule script (LU.b and wide-line spacing) and the plot script |
+| layout/ | the drawing of each leaf and of the core (one file a cell), what they share (drawing.py), the KLayout driver (jaslna_layout.py), the layout comparison (layout_diff.py), the LEF writer, the route-load writer, the own rule script (LU.b and wide-line spacing) and the plot script |
 | xschem/ | the hand-written symbol of jaslna_core |
 | trim/ | the production trim procedure and its tcltest suite |
 | measure/ | S-parameter, stability and noise-figure measurement code, and the composition of the model's parameters from block two-ports |

@@ -169,3 +169,10 @@ ESD-pair fault no longer failed
 - Failed: the planted fault that joins the ESD pair to gin, on the core's side of Lin, moved the full band's S11 at the pad only to -11.35 dB at slow_hot on the drawn core, inside the own -10 dB row, so the fault was not caught.
 - Cause: the estimated wire load on gin was 30 fF, and the drawn route is 4.75 fF (bench/route_loads.spice). With the pair moved there, the base node now carries about 25 fF less than the fault's case had when it was planted.
 - Fix: none to the design, which is the better for it. The fault stays in as a listed miss in signoff/pending.
+
+Layout run passed with nothing drawn
+------------------------------------
+
+- Failed: `make layout LEAF=nokit` drew nothing and still exited 0, so a typing slip in a leaf's name looked like a good build.
+- Cause: KLayout run with -zz -r prints the message of a SystemExit raised by the script and returns 0 whatever it holds.
+- Fix: layout/jaslna_layout.py catches SystemExit, prints its message to stderr and ends KLayout with exit status 1, so every refusal of the drawing fails make.

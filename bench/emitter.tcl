@@ -35,13 +35,30 @@ proc ::jaslna::bench::emitter_return {cells} {
     return [join $edited \n]
 }
 
+# Frequency that a min or max measure gives after at=
+proc ::jaslna::bench::extreme_frequency {text name} {
+    if {![regexp -nocase -line "^\\s*$name\\s*=\\s*\\S+\\s+at=\\s*(\\S+)" $text -> frequency]} {
+        error "no frequency for $name in the ngspice log"
+    }
+    return $frequency
+}
+
 set folder [::jaslna::bench::env SIGNOFF_DIR]
 set copy [file join $folder cells_emitter.spice]
 ::jaslna::bench::write_file $copy \
     [::jaslna::bench::emitter_return [::jaslna::bench::read_file [::jaslna::bench::env SIGNOFF_NETLIST]]]
 
+# The rows take their shifts at the band's top edge, because the least S21 and the greatest S11
+# fall at different frequencies with 50 pH and without. The edge is the sweep's last point, so
+# each find reads a simulated point and does not interpolate.
 set code $::jaslna::trim::nominal_code
-set band [expr {[::jaslna::bench::lowband] ? "lin 18 3.1g 4.8g" : "lin 31 3.1g 10.6g"}]
+if {[::jaslna::bench::lowband]} {
+    set band "lin 18 3.1g 4.8g"
+    set edge 4.8e9
+} else {
+    set band "lin 31 3.1g 10.6g"
+    set edge 10.6e9
+}
 set circuit [string map [list [::jaslna::bench::env SIGNOFF_NETLIST] $copy] [::jaslna::bench::netlist]]
 set lines [list [::jaslna::bench::rf_drive] ".param code=$code emitter_l=0" ".control" "set num_threads=1"]
 foreach {label inductance} {bare 0 return 50p} {
@@ -49,14 +66,31 @@ foreach {label inductance} {bare 0 return 50p} {
         "let s21 = db(2 * v(rfout) / v(src))" \
         "let s11 = db(2 * v(rfin) / v(src) - 1)" \
         "meas ac s21_min_$label min s21" \
-        "meas ac s11_max_$label max s11"
+        "meas ac s11_max_$label max s11" \
+        "meas ac s21_edge_$label find s21 at=$edge" \
+        "meas ac s11_edge_$label find s11 at=$edge"
 }
 lappend lines ".endc"
 set text [::jaslna::bench::simulate emitter "jaslna with 50 pH in the return of Q1's emitters" \
     [join $lines \n] 1 $circuit]
-set figures [::jaslna::bench::figures $text \
-    {s21_min_bare s11_max_bare s21_min_return s11_max_return}]
-::jaslna::bench::report s21_shift_db [expr {[dict get $figures s21_min_return] - [dict get $figures s21_min_bare]}]
-::jaslna::bench::report s11_shift_db [expr {[dict get $figures s11_max_return] - [dict get $figures s11_max_bare]}]
+set names {}
+foreach label {bare return} {
+    lappend names s21_min_$label s11_max_$label s21_edge_$label s11_edge_$label
+}
+set figures [::jaslna::bench::figures $text $names]
+
+# SHIFTS
+foreach quantity {s21_edge s11_edge s21_min s11_max} {
+    ::jaslna::bench::report ${quantity}_shift_db \
+        [expr {[dict get $figures ${quantity}_return] - [dict get $figures ${quantity}_bare]}]
+}
+
+# EXTREMES AND THEIR FREQUENCIES
 ::jaslna::bench::report s21_min_db [dict get $figures s21_min_return]
 ::jaslna::bench::report s11_max_db [dict get $figures s11_max_return]
+foreach quantity {s21_min s11_max} {
+    foreach label {bare return} {
+        ::jaslna::bench::report ${quantity}_${label}_ghz \
+            [expr {[::jaslna::bench::extreme_frequency $text ${quantity}_$label] / 1e9}]
+    }
+}

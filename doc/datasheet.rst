@@ -617,7 +617,7 @@ Magic extracts no inductance, so the returns that carry RF current are short and
    * - the follower's vcc_rf strap to the decoupling's row
      - 59.3 by 22
 
-With 50 pH in series with Q1's emitters, on the schematic at typical and code 5, the least S21 in band falls by 1.32 dB and the greatest S11 rises by 1.92 dB in the full band, both at 10.6 GHz, and by 0.27 dB and 0.41 dB in the low band (`make emitter-return`, 25 December, 00:48 UTC, commit 0b97d75). The same 50 pH on the core extracted flat moves them by -0.64 dB and -0.05 dB in the full band and by -0.16 dB and -0.21 dB in the low band (the emitter bench's printed rows in the run named under Electrical characteristics). The difference between the schematic and the extracted core was not traced. These figures are printed, not held to a limit.
+With 50 pH in series with Q1's emitters at typical and code 5, S21 at 10.6 GHz falls by 1.52 dB on the schematic and by 0.93 dB on the core extracted flat. S11 at 10.6 GHz sits in a null without the inductance (-23.3 dB on the schematic, -24.7 dB extracted) and rises to -11.4 dB and -16.1 dB, by 11.87 dB and 8.60 dB. In the low band, at 4.8 GHz, S21 falls by 0.27 dB and 0.16 dB and S11 rises by 1.27 dB and 1.04 dB. The schematic's figures are from `make emitter-return` and the extracted ones from `signoff sim signoff/jaslna.toml emitter --corner typical`, both on 25 December 2026 at commit e89c927 (05:04 and 05:05 UTC), and each run covers both gain settings. The shifts are read at the band's top edge because the least S21 and the greatest S11 move in frequency when the inductance is added. The extracted core loses less at 10.6 GHz mostly because of its extracted capacitance on Q1's base (67 fF to vss) and on the cascode node (15 fF), which returns to vss outside the added inductance. With every extracted capacitor removed from that run's deck, S21 at 10.6 GHz falls by 1.41 dB (ngspice by hand, same date). These figures are printed, not held to a limit.
 
 Plots
 -----

@@ -168,3 +168,10 @@ ESD-pair fault no longer failed
 - Failed: the planted fault that joins the ESD pair to gin, on the core's side of Lin, moved the full band's S11 at the pad only to -11.35 dB at slow_hot on the drawn core, inside the own -10 dB row, so the fault was not caught.
 - Cause: the estimated wire load on gin was 30 fF, and the drawn route is 4.75 fF (bench/route_loads.spice). With the pair moved there, the base node now carries about 25 fF less than the fault's case had when it was planted.
 - Fix: none to the design, which is the better for it. The fault stays in as a listed miss in signoff/pending.
+
+Emitter-return shift read across the band
+-----------------------------------------
+
+- Failed: the emitter bench printed a 1.32 dB fall of the least S21 with 50 pH on the schematic (`make emitter-return`, 25 December, 00:48 UTC, commit 0b97d75) and 0.64 dB on the core extracted flat (the release run of 25 December, 00:25 UTC, commit e47c958). The greatest S11 rose by 1.92 dB on the schematic and fell by 0.05 dB extracted.
+- Cause: each shift was the band's extreme with the inductance less the extreme without it, and the extreme moves with the inductance. In both runs the least S21 was at 3.1 GHz without the inductance and at 10.6 GHz with it, so the figure held the band's slope as well as the inductance's cost. The greatest S11 with the inductance was at 10.6 GHz on the schematic and at 5.85 GHz extracted, so those two were read at different frequencies.
+- Fix: the rows take S21 and S11 at the band's top edge (10.6 GHz, 4.8 GHz in the low band), which is the sweep's last point, and the old extremes are still printed with their frequencies. At 10.6 GHz S21 falls by 1.52 dB on the schematic and 0.93 dB extracted (both at commit e89c927, 25 December, 05:04 and 05:05 UTC), so the two still differ. Most of that is the extracted capacitance on Q1's base and the cascode node. Removed from that run's deck, every extracted capacitor together moves the extracted shift to -1.41 dB, and the base's 67 fF and the cascode node's 15 fF to vss alone to -1.25 dB (ngspice by hand).

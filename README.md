@@ -64,8 +64,8 @@ From `signoff run signoff/jaslna.toml --release` on 25 December 2026 (started 00
 | Wide-line spacing violations, own script | 0 | 0 |  | 0 |
 | IIP3, two tones (printed) |  | -10.7 dBm | typical | -10.3 dBm |
 | Input P1dB (printed) |  | -20.2 dBm | typical | -19.9 dBm |
-| Shift of the least S21 with 50 pH in Q1's emitter return, code 5 (printed) |  | -0.64 dB | typical | |
-| Shift of the greatest S11 with the same (printed) |  | -0.05 dB | typical | |
+| Shift of S21 at 10.6 GHz with 50 pH in Q1's emitter return, code 5 (printed, later run) |  | -0.93 dB | typical | |
+| Shift of S11 at 10.6 GHz with the same (printed, later run) |  | 8.60 dB | typical | |
 | Stretch: S11 at most -10 dB | | -11.79 dB, met | slow_cold | -11.69 dB, met |
 | Stretch: NF at most 4 dB | | 3.38 dB, met | slow_hot | 3.42 dB, met |
 
@@ -100,8 +100,10 @@ From `signoff run signoff/jaslna.toml --release` on 25 December 2026 (started 00
 | Error that one code for both settings would leave at 4 GHz (printed) |  | -0.85 dB | slow_hot | -0.96 dB |
 | Compression at -9.5 dBm (printed) |  | 13.7 dB | slow_cold | 13.7 dB |
 | IIP3, two tones at 4.00 and 4.05 GHz (printed) |  | -13.5 dBm | typical | -13.3 dBm |
-| Shift of the least S21 with 50 pH in Q1's emitter return, code 5 (printed) |  | -0.16 dB | typical | |
-| Shift of the greatest S11 with the same (printed) |  | -0.21 dB | typical | |
+| Shift of S21 at 4.8 GHz with 50 pH in Q1's emitter return, code 5 (printed, later run) |  | -0.16 dB | typical | |
+| Shift of S11 at 4.8 GHz with the same (printed, later run) |  | 1.04 dB | typical | |
+
+The four emitter-return rows come from a later run, `signoff sim signoff/jaslna.toml emitter --corner typical` on 25 December 2026, 05:05 UTC, at commit e89c927, on the core extracted flat in both gain settings. By then the bench read S21 and S11 at the band's top edge, because the band's least S21 and greatest S11 fall at other frequencies once the 50 pH is added. The release run printed the shifts of those extremes instead (-0.64 and -0.05 dB in the full band, -0.16 and -0.21 dB in the low band). The datasheet gives the schematic's figures beside these.
 
 The trim procedure picks these codes in the full band (6.85 GHz, target 12.84 dB, S21 at typical and code 5 at the pad) and the low band (4 GHz, target 16.58 dB, 0.07 dB under typical's 16.65 dB at code 5, so that the weakest seed at slow_hot keeps two codes of range):
 

@@ -115,7 +115,7 @@ proc ::jaslna::bench::defaults {} {
 # A run fails on any error line, a non-zero exit or a missing figure, never on a figure's value.
 # A bench that builds its own netlist passes it as circuit.
 proc ::jaslna::bench::simulate {name title body {sources 1} {circuit ""}} {
-    set folder [env SIGNOFF_DIR]
+    set folder [file normalize [env SIGNOFF_DIR]]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set messages [file join $folder $name.err]
@@ -124,16 +124,25 @@ proc ::jaslna::bench::simulate {name title body {sources 1} {circuit ""}} {
     }
     write_file $deck "$title\n$circuit\n$body\n.end\n"
 
-    # stderr goes to a file of its own, so that no message lands inside a printed number
-    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
-        if {![file exists $log] || [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+    # ngspice runs in the run folder, where the control sections write their files. stderr goes
+    # to a file of its own, so that no message lands inside a printed number.
+    set previous [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2> $messages} message options]
+    cd $previous
+    if {$failed} {
+        set status [dict get $options -errorcode]
+        if {![file exists $log] || [lindex $status 0] ne "CHILDSTATUS"} {
             error "ngspice did not run for $name: $message"
         }
-        error "ngspice exited with [lindex $::errorCode 2] in $name (see $log)"
+        error "ngspice exited with [lindex $status 2] in $name (see $log)"
     }
+
+    # ngspice exits 0 when wrs2p or wrdata cannot open its file and says so only on stderr,
+    # so that message fails the run.
     set text [read_file $log]
     foreach line [split "$text\n[read_file $messages]" \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!|no such vector} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!|no such vector|no such file or directory} $line]} {
             error "ngspice failed in $name: [string trim $line] (see $log)"
         }
     }
@@ -159,6 +168,31 @@ proc ::jaslna::bench::figures {text names} {
         dict set result $name $value
     }
     return $result
+}
+
+# FILES WRITTEN BY NGSPICE
+# A control section names every file it writes by its name alone, relative to the run folder.
+# wrs2p lowercases the whole path it is given, so an absolute path through a checkout such as
+# /home/User/jaslna names a folder that does not exist.
+proc ::jaslna::bench::run_file {path} {
+    set folder [file normalize [env SIGNOFF_DIR]]
+    set name [file tail $path]
+    if {[file normalize $path] ne [file join $folder $name]} {
+        error "$path is not in the run folder $folder"
+    }
+    return $name
+}
+
+proc ::jaslna::bench::write_touchstone {path} {
+    set name [run_file $path]
+    if {$name ne [string tolower $name]} {
+        error "$name has capitals, which wrs2p would lowercase"
+    }
+    return "wrs2p $name"
+}
+
+proc ::jaslna::bench::write_data {path vectors} {
+    return "wrdata [run_file $path] $vectors"
 }
 
 # STIMULUS

@@ -124,7 +124,7 @@ proc ::jaslna::model::zparameters {name title fixture port1 port2 params {sweeps
             set file [path ${name}_${index}_$drive.txt]
             append body [alter $sweep]
             append body "\nalterparam drive1=[expr {$drive == 1}]\nalterparam drive2=[expr {$drive == 2}]"
-            append body "\nreset\nac $band\nwrdata $file v($port1) v($port2)"
+            append body "\nreset\nac $band\n[::jaslna::bench::write_data $file "v($port1) v($port2)"]"
             lappend pair $file
         }
         lappend files $pair
@@ -236,7 +236,7 @@ proc ::jaslna::model::noise {params sweeps} {
     foreach sweep $sweeps {
         set file [path noise_$index.txt]
         append body [alter $sweep]
-        append body "\nreset\nnoise v(rfout) vsrc $band\nsetplot noise[expr {2 * $index + 1}]\nwrdata $file inoise_spectrum"
+        append body "\nreset\nnoise v(rfout) vsrc $band\nsetplot noise[expr {2 * $index + 1}]\n[::jaslna::bench::write_data $file inoise_spectrum]"
         lappend files $file
         incr index
     }

@@ -19,7 +19,7 @@ set body [join [list \
     "set num_threads=1" \
     "sp lin 196 0.5g 20g" \
     "let Rbase = 50" \
-    "wrs2p $touchstone" \
+    [::jaslna::bench::write_touchstone $touchstone] \
     ".endc"] \n]
 ::jaslna::bench::simulate sparam "jaslna S-parameters at code $code, [::jaslna::bench::setting] band" $body
 
@@ -35,10 +35,10 @@ set body [join [list \
     "set num_threads=1" \
     "noise v(rfout) vsrc lin 76 3.1g 10.6g" \
     "setplot noise1" \
-    "wrdata $noise inoise_spectrum" \
+    [::jaslna::bench::write_data $noise inoise_spectrum] \
     "noise v(rchk) ichk lin 3 1g 10g" \
     "setplot noise3" \
-    "wrdata $resistor onoise_spectrum" \
+    [::jaslna::bench::write_data $resistor onoise_spectrum] \
     "ac lin 1 1g 1g" \
     "let rppd_ohm = mag(v(rchk))" \
     "print rppd_ohm" \

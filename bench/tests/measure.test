@@ -130,4 +130,34 @@ test defaults-empty "an empty variable counts as unset" -body {
     defaults_with {SIGNOFF_LOWBAND ""}
 } -result {{.param lowband=0} {.param iref_scale=1} {.param pad_spread=1} {.param lin_end_cap=0}}
 
+# FILES WRITTEN BY NGSPICE
+
+# Runs a script with SIGNOFF_DIR set to a run folder under a path with capitals.
+proc in_run_folder {script} {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] Home User run]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        array set ::env $saved
+    }
+}
+
+test write-touchstone "wrs2p is given the file's name alone" -body {
+    in_run_folder {::jaslna::bench::write_touchstone [file join $::env(SIGNOFF_DIR) jaslna.s2p]}
+} -result "wrs2p jaslna.s2p"
+
+test write-data "wrdata is given the file's name alone" -body {
+    in_run_folder {::jaslna::bench::write_data [file join $::env(SIGNOFF_DIR) inoise.txt] inoise_spectrum}
+} -result "wrdata inoise.txt inoise_spectrum"
+
+test write-outside "a file outside the run folder is refused" -body {
+    in_run_folder {::jaslna::bench::write_data [file join [temporaryDirectory] inoise.txt] inoise_spectrum}
+} -returnCodes error -match glob -result "*is not in the run folder*"
+
+test write-capitals "a Touchstone name with capitals is refused" -body {
+    in_run_folder {::jaslna::bench::write_touchstone [file join $::env(SIGNOFF_DIR) Jaslna.s2p]}
+} -returnCodes error -match glob -result "Jaslna.s2p has capitals*"
+
 cleanupTests

@@ -150,7 +150,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test
 
-`make test` draws the layout and the core's LEF abstract, then runs side by side the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks (measurement code, rule script, plot script, route loads, the core's xschem symbol), the model's Icarus testbench (`make model`) and `signoff run` on each configuration in signoff/. It prints every log whole once all have ended, then signoff/pending.
+`make test` draws the layout and the core's LEF abstract, then runs side by side the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks (measurement code, rule script, plot script, route loads, the core's xschem symbol, the rf bench run from a path with capitals), the model's Icarus testbench (`make model`) and `signoff run` on each configuration in signoff/. It prints every log whole once all have ended, then signoff/pending.
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
@@ -158,7 +158,7 @@ After a whole run, `make datasheet-plots` draws the datasheet's plots from build
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, Magic and Netgen (which signoff runs), xschem for the symbol's test, Icarus Verilog 13 for the model, tclsh 8.6 and Python 3 with scikit-rf, matplotlib and pytest.
+The project needs `signoff`, the sign-off command installed on the design machines. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the IHP SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with its Python module, Magic and Netgen (which signoff runs), xschem for the symbol's test, Icarus Verilog 13 for the model, tclsh 8.6, GNU patch and Python 3 with scikit-rf, matplotlib and pytest.
 
 ## Ports
 

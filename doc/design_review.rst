@@ -172,3 +172,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - low
      - Basis corrected in spice/jaslna.spice. The crossings move pad and pair by 15% either way and run Lin with 30 fF at each end.
      - rf (nf_band, nf_band_low), the crossings record
+   * - 40
+     - The rf bench wrote its Touchstone file with ngspice's wrs2p, which lowercases the path it is given, so in a checkout whose path holds a capital letter the bench failed with no such file. The finding is from Design review of the plan, section "Review of the hard macro and of the returns plan".
+     - medium
+     - ngspice runs in the run folder, and every file that a control section writes (wrs2p in the rf bench, wrdata in the rf and model benches and in the wake deck) is named by its name alone. A Touchstone name with capitals is refused, and a file that ngspice cannot open fails the run.
+     - tests/test_capital_path.py (the rf bench on the schematic from a copy of the checkout under Home/User/Jaslna, and the same copy with the fault tests/faults/touchstone_absolute_path.patch, which must fail), the tcltest cases of the written names, and rf at typical from a clone under a path with capitals

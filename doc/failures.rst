@@ -168,3 +168,10 @@ ESD-pair fault no longer failed
 - Failed: the planted fault that joins the ESD pair to gin, on the core's side of Lin, moved the full band's S11 at the pad only to -11.35 dB at slow_hot on the drawn core, inside the own -10 dB row, so the fault was not caught.
 - Cause: the estimated wire load on gin was 30 fF, and the drawn route is 4.75 fF (bench/route_loads.spice). With the pair moved there, the base node now carries about 25 fF less than the fault's case had when it was planted.
 - Fix: none to the design, which is the better for it. The fault stays in as a listed miss in signoff/pending.
+
+Touchstone file under a path with capitals
+------------------------------------------
+
+- Failed: in a clone under /tmp/CapsOld/Home/User/Jaslna at commit cd5912c, `signoff sim signoff/jaslna.toml rf --corner typical` stopped in both settings because measure.rf found no jaslna.s2p, so `make typical` could not pass in such a checkout.
+- Cause: the bench gave wrs2p the Touchstone file's absolute path, and wrs2p lowercases the whole path, so it tried to write under /tmp/capsold/home/user/jaslna, which does not exist. ngspice reported this on stderr only and exited 0, so the bench went on to the measurement.
+- Fix: ngspice runs in the run folder, and every file that a control section writes is named there by its name alone. wrdata keeps the case, but it is named the same way. A "No such file or directory" from ngspice now fails the run. The same command then ran to its figures in both settings with every row met, on the core extracted flat, from a clone under /tmp/CapsClone/Home/User/Jaslna at commit 6da1a2e.

@@ -183,3 +183,10 @@ Emitter-return shift read across the band
 - Failed: the emitter bench printed a 1.32 dB fall of the least S21 with 50 pH on the schematic (`make emitter-return`, 25 December, 00:48 UTC, commit 0b97d75) and 0.64 dB on the core extracted flat (the release run of 25 December, 00:25 UTC, commit e47c958). The greatest S11 rose by 1.92 dB on the schematic and fell by 0.05 dB extracted.
 - Cause: each shift was the band's extreme with the inductance less the extreme without it, and the extreme moves with the inductance. In both runs the least S21 was at 3.1 GHz without the inductance and at 10.6 GHz with it, so the figure held the band's slope as well as the inductance's cost. The greatest S11 with the inductance was at 10.6 GHz on the schematic and at 5.85 GHz extracted, so those two were read at different frequencies.
 - Fix: the rows take S21 and S11 at the band's top edge (10.6 GHz, 4.8 GHz in the low band), which is the sweep's last point, and the old extremes are still printed with their frequencies. At 10.6 GHz S21 falls by 1.52 dB on the schematic and 0.93 dB extracted (both at commit e89c927, 25 December, 05:04 and 05:05 UTC), so the two still differ. Most of that is the extracted capacitance on Q1's base and the cascode node. Removed from that run's deck, every extracted capacitor together moves the extracted shift to -1.41 dB, and the base's 67 fF and the cascode node's 15 fF to vss alone to -1.25 dB (ngspice by hand).
+
+Touchstone file under a path with capitals
+------------------------------------------
+
+- Failed: in a clone under /tmp/CapsOld/Home/User/Jaslna at commit cd5912c, `signoff sim signoff/jaslna.toml rf --corner typical` stopped in both settings because measure.rf found no jaslna.s2p, so `make typical` could not pass in such a checkout.
+- Cause: the bench gave wrs2p the Touchstone file's absolute path, and wrs2p lowercases the whole path, so it tried to write under /tmp/capsold/home/user/jaslna, which does not exist. ngspice reported this on stderr only and exited 0, so the bench went on to the measurement.
+- Fix: ngspice runs in the run folder, and every file that a control section writes is named there by its name alone. wrdata keeps the case, but it is named the same way. A "No such file or directory" from ngspice now fails the run. The same command then ran to its figures in both settings with every row met, on the core extracted flat, from a clone under /tmp/CapsClone/Home/User/Jaslna at commit 6da1a2e.

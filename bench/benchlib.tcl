@@ -17,6 +17,8 @@ namespace eval ::jaslna::bench {
         lowband 0
         iref_scale 1
         pad_spread 1
+        lin_spread 1
+        lin_q 10
         lin_end_cap 0
     }
 }

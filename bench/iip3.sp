@@ -2,7 +2,7 @@ jaslna input IP3, two tones 50 MHz apart at the setting's carrier
 .include ../spice/jaslna.spice
 .include sources.spice
 * Code 5 is the code that the trim procedure picks at the typical corner in either setting.
-.param vdd=1.8 code=5 lowband=0 iref_scale=1 pad_spread=1 lin_end_cap=0
+.param vdd=1.8 code=5 lowband=0 iref_scale=1 pad_spread=1 lin_spread=1 lin_q=10 lin_end_cap=0
 * -30 dBm available from 50 ohm in each tone, at 6.85 and 6.90 GHz in the full band, 4.00 and 4.05 GHz in the low band
 .param pin_dbm=-30 tone='sqrt(8*50*1e-3*10**(pin_dbm/10))'
 .param f1='6.85g - 2.85g*lowband' f2='f1 + 50meg'

@@ -1,7 +1,7 @@
 jaslna wake-up, operation and sleep without RF
 .include ../spice/jaslna.spice
 .include sources.spice
-.param vdd=1.8 code=5 lowband=0 iref_scale=1 pad_spread=1 lin_end_cap=0
+.param vdd=1.8 code=5 lowband=0 iref_scale=1 pad_spread=1 lin_spread=1 lin_q=10 lin_end_cap=0
 .param t_wake=100n t_sleep=1600n t_rewake=10u
 
 * PD

@@ -4,12 +4,12 @@
 .subckt jaslna rfin rfout vcc vss iref pd lowband trim3 trim2 trim1 trim0
 * APPLICATION CIRCUIT
 * The chip's RF pad and its 2 kV ESD pair sit on rfin, so every bench drives the match as a chip does.
-* pad_spread and lin_end_cap are 1 and 0 here, and the crossings move them.
+* pad_spread, lin_spread, lin_q and lin_end_cap are 1, 1, 10 and 0 here, and the crossings move them.
 xesdvdd vcc rfin vss diodevdd_2kv dev_a={35*pad_spread}     ; 20 fF at 1.8 V reverse, 8.3 ohm
 xesdvss vcc rfin vss diodevss_2kv dev_a={35*pad_spread}     ; 33 fF at 0 V, 5.7 ohm
 cpad rfin vss {31f*pad_spread}                  ; 80 um TopMetal2 pad, 20.7 fF at 3.23 aF/um2 and 10.0 fF at 31.2 aF/um of edge
 cend_pad rfin vss {lin_end_cap}                 ; a spiral's end capacitance, none for the lumped Lin
-xlin rfin gin jaslna_inductor l=0.78n q=10 f0=6.85g         ; a low-pass pi with the pad and the base node, matched to 10.6 GHz
+xlin rfin gin jaslna_inductor l={0.78n*lin_spread} q={lin_q} f0=6.85g   ; a low-pass pi with the pad and the base node, matched to 10.6 GHz
 cend_core gin vss {lin_end_cap}
 
 * INDUCTORS

@@ -116,18 +116,18 @@ proc defaults_with {values} {
 
 test defaults-unset "a bench run alone gets every default" -body {
     defaults_with {}
-} -result {{.param lowband=0} {.param iref_scale=1} {.param pad_spread=1} {.param lin_end_cap=0}}
+} -result {{.param lowband=0} {.param iref_scale=1} {.param pad_spread=1} {.param lin_spread=1} {.param lin_q=10} {.param lin_end_cap=0}}
 
 test defaults-supplied "a parameter that signoff supplies gets no default" -body {
     defaults_with {SIGNOFF_IREF_SCALE 0.9}
-} -result {{.param lowband=0} {.param pad_spread=1} {.param lin_end_cap=0}}
+} -result {{.param lowband=0} {.param pad_spread=1} {.param lin_spread=1} {.param lin_q=10} {.param lin_end_cap=0}}
 
 test defaults-all "with every parameter supplied no default is left" -body {
-    defaults_with {SIGNOFF_LOWBAND 1 SIGNOFF_IREF_SCALE 1.1 SIGNOFF_PAD_SPREAD 1.15 SIGNOFF_LIN_END_CAP 30f}
+    defaults_with {SIGNOFF_LOWBAND 1 SIGNOFF_IREF_SCALE 1.1 SIGNOFF_PAD_SPREAD 1.15 SIGNOFF_LIN_SPREAD 0.9 SIGNOFF_LIN_Q 5 SIGNOFF_LIN_END_CAP 30f}
 } -result {}
 
 test defaults-empty "an empty variable counts as unset" -body {
     defaults_with {SIGNOFF_LOWBAND ""}
-} -result {{.param lowband=0} {.param iref_scale=1} {.param pad_spread=1} {.param lin_end_cap=0}}
+} -result {{.param lowband=0} {.param iref_scale=1} {.param pad_spread=1} {.param lin_spread=1} {.param lin_q=10} {.param lin_end_cap=0}}
 
 cleanupTests

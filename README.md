@@ -114,7 +114,7 @@ The trim procedure picks these codes in the full band (6.85 GHz, target 12.84 dB
 
 Before trim, S21 at code 5 spreads from 12.15 to 14.41 dB over the samples at typical in the full band, and from 16.03 to 18.01 dB at 4 GHz in the low band, wider than with four leaves drawn (12.39 to 13.37 dB); the trim brings every sample within 0.30 dB of its target. With one code for both settings, the low band would sit 0.85 dB under its typical value at slow_hot, which is why the tester records two codes. With iref 25% low or high, the trim still trims in both settings at every corner (printed rows, error -0.54 to +0.27 dB, codes 3 to 15), which is the reference tolerance that the datasheet states.
 
-The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb at 1.03 kohm (1.23 kohm with its switch at typical). The margins at the pad on the drawn core are 1.79 dB on the full band's S11 (own -10 dB row), 1.62 dB on the low band's S11 and 0.54 dB on the low band's S21. The model's S21 comes from block runs at each corner (bench/model.tcl), which see the same pad and pair and the route capacitance between leaves from the core's extraction (bench/route_loads.spice), never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.37 V and 1.43 V there at fast_hot. CI's planted faults are a sleep-sequencing slip in the core's schematic and its drawn route (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers and switch gates driven in the wrong phase, both in the sleep leaf's schematic and its drawing (caught by the bias step row of the model bench and by the low band's S21 row), and the ESD pair joined on the core's side of Lin, which the drawn core no longer fails (-11.35 dB at slow_hot in its fault run, against the -10 dB row) and which stands in signoff/pending as a listed miss. The crossings record (doc/crossings.rst) was made before the core was drawn and has not been rerun on it.
+The input is matched at the pad by Lin at 0.78 nH (Q 10), Rfa at 700 ohm and Rfb at 1.03 kohm (1.23 kohm with its switch at typical). The margins at the pad on the drawn core are 1.79 dB on the full band's S11 (own -10 dB row), 1.62 dB on the low band's S11 and 0.54 dB on the low band's S21. The model's S21 comes from block runs at each corner (bench/model.tcl), which see the same pad and pair and the route capacitance between leaves from the core's extraction (bench/route_loads.spice), never from the whole macro. Its wake-up delay is that of one block run of the waking macro times 1.1, so a chip timed from the model never samples early. The largest RF input that the datasheet allows is -6 dBm in the full band and -9.5 dBm in the low band, set by the follower's sink, whose Vce reaches 1.37 V and 1.43 V there at fast_hot. CI's planted faults are a sleep-sequencing slip in the core's schematic and its drawn route (caught by the wake overshoot row), a cut substrate-tie ring (caught by the LU.b count), crossed trim-bit buffers and switch gates driven in the wrong phase, both in the sleep leaf's schematic and its drawing (caught by the bias step row of the model bench and by the low band's S21 row), and the ESD pair joined on the core's side of Lin, which the drawn core no longer fails (-11.35 dB at slow_hot in its fault run, against the -10 dB row) and which stands in signoff/pending as a listed miss. The crossings ran on the same drawn core (`make crossings`, 25 December, 05:09 UTC, commit 8d320eb), where the low band's lowest Vce at code 15 misses 0.4 V at two hot crossings at 1.71 V (0.289 V and 0.343 V), and Lin's Q at 5 takes the low band's NF at slow_hot 0.005 dB over its row. All three stand in signoff/pending.
 
 ## Layout
 
@@ -154,7 +154,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
-`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, and the rf bench at five cases of the application circuit (pad and ESD pair 15% light and heavy, Lin with 30 fF at each end), from crossings/jaslna_crossings.toml. CI does not run it. doc/crossings.rst records its figures.
+`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, and the rf bench at twelve cases of the application circuit (pad and ESD pair 15% light and heavy, Lin with 30 fF at each end, Lin's inductance 5% and 10% short and long, its Q at 7 and 5), from crossings/jaslna_crossings.toml. With -j3 it takes about 12 minutes. CI does not run it. doc/crossings.rst records its figures.
 
 ## Tools
 

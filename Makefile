@@ -7,7 +7,7 @@ BENCHES := function rf trim wake iip3 overdrive model switch emitter rules
 CROSSINGS := ff_cold_low ss_hot_high ss_cold_high ff_hot_low tt_hot_low_rppd
 APPLICATION_CROSSINGS := slow_cold_pad_low slow_cold_pad_high slow_hot_pad_high slow_cold_lin_ends ff_cold_low_lin_ends \
     slow_cold_lin_low slow_cold_lin_high slow_cold_lin_low_half slow_cold_lin_high_half slow_cold_lin_q7 slow_cold_lin_q5 \
-    slow_hot_lin_q5
+    slow_hot_lin_q7 slow_hot_lin_q5
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,trim rf wake,crossing-$(corner)-$(bench))) \
     $(foreach corner,$(APPLICATION_CROSSINGS),crossing-$(corner)-rf)
 LEAF ?=

@@ -413,7 +413,7 @@ Every S11 and S21 row holds in both settings in each of these cases. The end cap
 Lin's inductance and Q
 ----------------------
 
-The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold, where the match is tightest, and with its Q at 7 and 5 at slow_cold and at 5 at slow_hot, where gain and noise are worst. The series resistance follows the Q at 6.85 GHz, so Q 5 doubles it.
+The same run, with one later run for Q 7 at slow_hot, takes the rf bench with Lin 5% and 10% short and long at slow_cold, where the match is tightest, and with its Q at 7 and 5 at slow_cold and at slow_hot, where gain and noise are worst. The series resistance follows the Q at 6.85 GHz, so Q 5 doubles it.
 
 .. list-table::
    :header-rows: 1
@@ -428,6 +428,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - slow_cold_lin_q7
      - slow_cold_lin_q5
      - slow_hot
+     - slow_hot_lin_q7
      - slow_hot_lin_q5
    * - Lin (nH)
      - 
@@ -436,6 +437,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 0.74
      - 0.82
      - 0.86
+     - 0.78
      - 0.78
      - 0.78
      - 0.78
@@ -450,6 +452,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 7
      - 5
      - 10
+     - 7
      - 5
    * - Full band: picked code
      - 
@@ -460,6 +463,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 5
      - 5
      - 5
+     - 7
      - 7
      - 8
    * - Full band: S21, least in band (dB)
@@ -472,6 +476,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 12.75
      - 12.62
      - 12.65
+     - 12.52
      - 12.70
    * - Full band: S11 at the pad, greatest in band (dB)
      - at most -8, own -10
@@ -483,6 +488,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - -11.57
      - -11.29
      - -16.14
+     - -15.71
      - -16.15
    * - Full band: NF, greatest in band (dB)
      - at most 5
@@ -494,6 +500,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 2.43
      - 2.58
      - 3.38
+     - 3.52
      - 3.67
    * - Low band: picked code
      - 
@@ -505,6 +512,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 5
      - 5
      - 11
+     - 12
      - 13
    * - Low band: S21, least in band (dB)
      - at least 16
@@ -516,6 +524,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 16.61
      - 16.48
      - 16.54
+     - 16.57
      - 16.54
    * - Low band: S11 at the pad, greatest in band (dB)
      - at most -10
@@ -527,6 +536,7 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - -11.41
      - -11.15
      - -17.95
+     - -18.26
      - -18.32
    * - Low band: NF, greatest in band (dB)
      - at most 3
@@ -538,8 +548,9 @@ The same run takes the rf bench with Lin 5% and 10% short and long at slow_cold,
      - 1.98
      - 2.10
      - 2.71
+     - 2.84
      - 3.005
 
 Every S11 and S21 row holds in both settings with Lin 10% short or long and with its Q at 5. The worst S11 is at Q 5 at slow_cold (-11.29 dB full band, -11.15 dB low band), and a short Lin costs S11 where a long one improves it. Q 5 costs about 0.2 dB of S21 and lowers the worst S21 margin to 0.48 dB in the low band.
 
-Noise is the figure that Q 5 misses. At slow_hot the low band's greatest NF rises from 2.71 to 3.005 dB, 0.005 dB over its 3 dB row, and the low band's pick moves from code 11 to 13. This stands in signoff/pending. Q 7 has not been run at slow_hot, nor L and Q moved together.
+Noise is the figure that Q 5 misses. At slow_hot the low band's greatest NF rises from 2.71 to 3.005 dB, 0.005 dB over its 3 dB row, and the low band's pick moves from code 11 to 13. This stands in signoff/pending. With Q 7 at slow_hot every row holds, with the low band's NF at 2.84 dB (`make crossing-slow_hot_lin_q7-rf`, 25 December 2026, 05:43 UTC, at commit 6b63276, the same circuit and bench as the rest of this record). L and Q moved together have not been run.

@@ -156,7 +156,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
-`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, and the rf bench at twelve cases of the application circuit (pad and ESD pair 15% light and heavy, Lin with 30 fF at each end, Lin's inductance 5% and 10% short and long, its Q at 7 and 5), from crossings/jaslna_crossings.toml. With -j3 it takes about 12 minutes. CI does not run it. doc/crossings.rst records its figures.
+`make -k -j8 crossings` runs the trim, rf and wake benches, in both settings, at five crossings of the specification's ranges that the locked corners leave out, and the rf bench at thirteen cases of the application circuit (pad and ESD pair 15% light and heavy, Lin with 30 fF at each end, Lin's inductance 5% and 10% short and long, its Q at 7 and 5), from crossings/jaslna_crossings.toml. With -j3 it takes about 12 minutes. CI does not run it. doc/crossings.rst records its figures.
 
 ## Tools
 

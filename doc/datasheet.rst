@@ -1,7 +1,7 @@
 jaslna datasheet
 ================
 
-jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + |Av|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 400 ns. A second gain setting, selected by the lowband pin, gives the 3.1 to 4.8 GHz group 4.0 dB more gain at 4 GHz at the same current (typical, code 5). Every RF figure is taken at the chip's RF pad, through the pad and its ESD pair.
+jaslna is a 3.1 to 10.6 GHz low-noise amplifier hard macro for IHP SG13G2, for impulse-radio UWB receivers that duty-cycle their front end. The gain stage is an npn13G2 cascode (Q1 under Q2) with an rppd resistor fed back from the cascode collector to Q1's base. The feedback sets a real 50 ohm input, Rf = Rs (1 + \|Av\|), and the stage gain hides the resistor's noise. A shunt-peaking rppd load, a bias mirror with a 4-bit trim DAC and an emitter follower into the mixer complete the signal path. A power-down pin puts the macro to sleep at tens of nanoamperes, and it wakes into specification in under 400 ns. A second gain setting, selected by the lowband pin, gives the 3.1 to 4.8 GHz group 4.0 dB more gain at 4 GHz at the same current (typical, code 5). Every RF figure is taken at the chip's RF pad, through the pad and its ESD pair.
 
 Block diagram
 -------------

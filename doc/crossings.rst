@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The locked corners pair slow devices with the low supply and fast devices with the high supply. We also run the trim, rf and wake benches at five crossings of the specification's ranges that those corners leave out, and the rf bench at twelve cases of the application circuit. Every bench simulates the same macro as the sign-off, with jaslna_core extracted flat from its layout and the routes between leaves included. Every RF figure is taken at the pad, through the pad and the ESD pair. The corners are defined in crossings/jaslna_crossings.toml.
+The locked corners pair slow devices with the low supply and fast devices with the high supply. We also run the trim, rf and wake benches at five crossings of the specification's ranges that those corners leave out, and the rf bench at thirteen cases of the application circuit. Every bench simulates the same macro as the sign-off, with jaslna_core extracted flat from its layout and the routes between leaves included. Every RF figure is taken at the pad, through the pad and the ESD pair. The corners are defined in crossings/jaslna_crossings.toml.
 
 .. list-table::
    :header-rows: 1

@@ -145,6 +145,8 @@ rfin is the chip's RF pad. The pad carries the PDK's 2 kV ESD pair, and Lin join
 
 The pair is 49.9 fF at -40 C, 52.8 fF at 27 C and 55.1 fF at 85 C with the pad at 0 V, and its capacitance does not move with process, because the PDK's diode corners load the same ESD models. It leaks 0.14 nA from vcc at 1.89 V and 85 C. The pad's 31 fF is 20.7 fF of area at 3.23 aF/um2 and 10.0 fF of edge at 31.2 aF/um, the TopMetal2 figures of the PDK's extraction rules. The pad, the pair and the core's input capacitance form a low-pass pi with Lin, and 0.78 nH is chosen for the full band's match at 10.6 GHz. Both inductors are simulated as an L with a series R set by the stated Q. A lower Q costs gain and noise at the top of the band.
 
+Every figure in this datasheet is simulated with vss and vcc ideal at the macro's edge, with rfin's source and rfout's load returning on vss. With inductance in the ground return and a supply lead that is not decoupled at vcc (the macro's own decoupling is on vcc_rf, behind the header), Rollett K falls below 1 near 20 GHz in the low band.
+
 Lin may be a spiral. Every RF row holds in both settings with Lin's inductance within 10% of 0.78 nH (0.70 to 0.86 nH) and its Q at 6.85 GHz down to 7. The inductance was moved at slow_cold, where the match is tightest, and the Q at slow_cold and at slow_hot, where gain and noise are worst. The worst S11 of those cases is -11.57 dB in the full band and -11.41 dB in the low band (Q 7 at slow_cold), and the low band's NF at slow_hot with Q 7 is 2.84 dB. A Q of 5 still holds the match (S11 -11.29 dB and -11.15 dB, the low band's S21 16.48 dB, at slow_cold) but misses one noise row: at slow_hot the low band's NF reaches 3.005 dB, 0.005 dB over its 3 dB limit. Lin must therefore have a Q of at least 7. The match also tolerates 30 fF at each end of Lin (-11.51 dB of S11 in the full band and -11.33 dB in the low band at slow_cold) and pad and pair 15% lighter or heavier than stated. Larger end capacitance, and inductance and Q moved together, have not been simulated. These cases are from `make crossings` on 25 December 2026, 05:09 UTC, at commit 8d320eb, and Q 7 at slow_hot from the same bench at 05:43 UTC, at commit 6b63276, all on jaslna_core extracted flat (see Crossings, Application circuit and Lin's inductance and Q).
 
 The pair steers an ESD strike into vcc or vss. It needs the chip's supply clamp between vcc and vss, which lies outside the macro and is not in the PDK's SPICE models. No ESD event is simulated: the PDK's ESD models are level-1 compact diodes, fit for small signal and leakage but not for the ampere currents of a strike, and the clamp that carries them is the chip's. The pair's rating is the PDK's 2 kV for its cells.

@@ -26,8 +26,11 @@ $(addprefix typical-,$(BENCHES)): typical-%: layout
 	$(SIGNOFF) sim signoff/jaslna.toml $* --corner typical --out build/typical/$*
 
 # LAYOUT, every drawn leaf and the core into build/gds (LEAF=jaslna_gain draws one)
+# The kit's PCell library writes each module to TMPDIR under a fixed name and deletes it after loading,
+# so every run gets a temp folder of its own to keep KLayout runs that start together apart.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/jaslna_layout.py -rd out=build/gds -rd leaf=$(LEAF)
+	tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/jaslna_layout.py -rd out=build/gds -rd leaf=$(LEAF)
 
 # LAYOUT DIFF, every layer of every cell XORed against the drawing of REF (make layout-diff REF=commit)
 layout-diff: layout

@@ -190,3 +190,10 @@ Touchstone file under a path with capitals
 - Failed: in a clone under /tmp/CapsOld/Home/User/Jaslna at commit cd5912c, `signoff sim signoff/jaslna.toml rf --corner typical` stopped in both settings because measure.rf found no jaslna.s2p, so `make typical` could not pass in such a checkout.
 - Cause: the bench gave wrs2p the Touchstone file's absolute path, and wrs2p lowercases the whole path, so it tried to write under /tmp/capsold/home/user/jaslna, which does not exist. ngspice reported this on stderr only and exited 0, so the bench went on to the measurement.
 - Fix: ngspice runs in the run folder, and every file that a control section writes is named there by its name alone. wrdata keeps the case, but it is named the same way. A "No such file or directory" from ngspice now fails the run. The same command then ran to its figures in both settings with every row met, on the core extracted flat, from a clone under /tmp/CapsClone/Home/User/Jaslna at commit 6da1a2e.
+
+Layout runs that started together
+---------------------------------
+
+- Failed: two CI runs from clean clones at commits 5e70ea2 and 289a873 (25 December 2026) ended red, because one planted fault's `make layout` stopped with "SG13_dev has no PCell" (trim_bits_crossed in the first, q1_clamp_without_rail in the second). The first of those builds, run alone on a fresh clone with the patch applied, drew every cell.
+- Cause (from the kit's library code and the two logs): when KLayout loads the kit's PCell library, each module is preprocessed into TMPDIR under a fixed name (bondpad_code_pre.py and so on), loaded from there and deleted. KLayout runs that start together share those names, so one deleted a file that the other was still reading. The first log names the kit's own module, because the library prints the preprocessed file's errors under the module's path. With a folder at one of those names in TMPDIR, `make layout` fails every time.
+- Fix: `make layout` gives KLayout a temp folder of its own and removes it afterwards. tests/test_layout_driver.py blocks bondpad_code_pre.py in TMPDIR and expects the run to draw and to leave TMPDIR as it found it. The test fails at commit 289a873.

@@ -152,7 +152,7 @@ The tests are what CI runs (`.ci/run` installs the packages first):
 
     make test
 
-`make test` draws the layout and the core's LEF abstract, then runs side by side the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks (measurement code, rule script, plot script, route loads, the core's xschem symbol, the layout comparison, the layout run's refusal of an unknown leaf, the rf bench run from a path with capitals), the model's Icarus testbench (`make model`) and `signoff run` on each configuration in signoff/. It prints every log whole once all have ended, then signoff/pending.
+`make test` draws the layout and the core's LEF abstract, then runs side by side the tcltest suites of the trim procedure and of the benches' measurements, the pytest checks (measurement code, rule script, plot script, route loads, the core's xschem symbol, the layout comparison, the layout run's refusal of an unknown leaf and its own temp folder, the rf bench run from a path with capitals), the model's Icarus testbench (`make model`) and `signoff run` on each configuration in signoff/. It prints every log whole once all have ended, then signoff/pending.
 
 After a whole run, `make datasheet-plots` draws the datasheet's plots from build/signoff/jaslna, and `make model-params` copies the model's parameter files of the four corners into model/params/.
 
